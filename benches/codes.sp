@@ -44,8 +44,8 @@ reset
 op
 let ifb = @n.xdut.xbias.xdac.xnretout.nsg13_lv_nmos[ids]
 let iref = @n.xdut.xbias.xdac.xpref.nsg13_lv_pmos[ids]
-let ika = @n.xdut.xbias.xdac.xka2.nsg13_lv_pmos[ids]
-let i1 = 6*@n.xdut.xbias.xfb.xm1a.nsg13_lv_nmos[ids]
+let ika = @n.xdut.xbias.xdac.xka.nsg13_lv_pmos[ids]
+let i1 = 9*@n.xdut.xbias.xfb.xm1_1.nsg13_lv_nmos[ids]
 let mn = ifb/iref*(1 - ika/i1)
 let i1_ua = i1*1e6
 echo "mn_15 = $&mn"

@@ -42,7 +42,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 
   * saturation margins and the follower's overdrive at this code
   op
-  let m1 = (@n.xbias.xfb.xm1a.nsg13_lv_nmos[vds] - @n.xbias.xfb.xm1a.nsg13_lv_nmos[vdss])*1e3
+  let m1 = (@n.xbias.xfb.xm1_1.nsg13_lv_nmos[vds] - @n.xbias.xfb.xm1_1.nsg13_lv_nmos[vdss])*1e3
   let m4 = (@n.xbias.xshift.xm4.nsg13_lv_pmos[vds] - @n.xbias.xshift.xm4.nsg13_lv_pmos[vdss])*1e3
   let m3 = (@n.xbias.xshift.xm3.nsg13_lv_pmos[vgs] - @n.xbias.xshift.xm3.nsg13_lv_pmos[vth])*1e3
   let unit1 = @n.xbias.xdac.xu1.nsg13_lv_pmos[vds] - @n.xbias.xdac.xu1.nsg13_lv_pmos[vdss]

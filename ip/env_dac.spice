@@ -1,35 +1,57 @@
 * Envelope DAC and bias generators
 .subckt env_dac vdd vss ibias d0 d1 d2 d3 x ret vb vbp4
 
-* input mirror, 0.2 V overdrive
-xnin ibias ibias vss vss sg13_lv_nmos w=4.6u l=2u ng=2
-xnbias vbp4 ibias vss vss sg13_lv_nmos w=4.6u l=2u ng=2
-* The DAC reference gets 3.6/4.6 of I_B. With k = 6 this keeps the code-15 pulse
-* near 6.5 mA and vg at code 15 at least 0.15 V below vdd at ss_cold.
-xnref pref ibias vss vss sg13_lv_nmos w=3.6u l=2u ng=2
+* Input mirror, 1u/2u units. Every NMOS mirror has a low-voltage cascode
+* (gate vcn), so its units sit at the same V_DS whatever the PMOS diode above
+* does with supply and corner. Without it the reference moved 12% over corners.
+xnin1 ain ibias vss vss sg13_lv_nmos w=1u l=2u
+xnin2 ain ibias vss vss sg13_lv_nmos w=1u l=2u
+xnin3 ain ibias vss vss sg13_lv_nmos w=1u l=2u
+xnin4 ain ibias vss vss sg13_lv_nmos w=1u l=2u
+xnin5 ain ibias vss vss sg13_lv_nmos w=1u l=2u
+xncin ibias vcn ain vss sg13_lv_nmos w=5u l=0.5u
+
+* DAC reference sink, 4/5 of I_B
+xnref1 aref ibias vss vss sg13_lv_nmos w=1u l=2u
+xnref2 aref ibias vss vss sg13_lv_nmos w=1u l=2u
+xnref3 aref ibias vss vss sg13_lv_nmos w=1u l=2u
+xnref4 aref ibias vss vss sg13_lv_nmos w=1u l=2u
+xncref pref vcn aref vss sg13_lv_nmos w=4u l=0.5u
+
+* M4 reference sink, I_B
+xnbias1 abias ibias vss vss sg13_lv_nmos w=1u l=2u
+xnbias2 abias ibias vss vss sg13_lv_nmos w=1u l=2u
+xnbias3 abias ibias vss vss sg13_lv_nmos w=1u l=2u
+xnbias4 abias ibias vss vss sg13_lv_nmos w=1u l=2u
+xnbias5 abias ibias vss vss sg13_lv_nmos w=1u l=2u
+xncbias vbp4 vcn abias vss sg13_lv_nmos w=5u l=0.5u
 
 * M4 reference, 6 of M4's 28 fingers
-xpbias vbp4 vbp4 vdd vdd sg13_lv_pmos w=24u l=0.5u ng=6
+xpbias vbp4 vbp4 vdd vdd sg13_lv_pmos w=48u l=0.5u ng=6
 
-* vb source, I_B/3
+* cascode bias, I_B/12, about 0.2 V on the mirror units
+xpcn vcn vbp4 vdd vdd sg13_lv_pmos w=4u l=0.5u
+xncn vcn vcn vss vss sg13_lv_nmos w=0.5u l=8u
+
+* vb source, I_B/6
 xpbvb vb vbp4 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
-* vb diode, 0.13u like M_O1, 0.56 V at tt
-xnvb vb vb vss vss sg13_lv_nmos w=0.6u l=0.13u
+* The vb diode runs in weak inversion, so vb sits about 0.1 V under M_O1's
+* threshold at every corner and M_O2 conducts for less than half the period.
+xnvb vb vb vss vss sg13_lv_nmos w=5u l=0.13u ng=5
 
-* return mirror, k = 6, so M N is 0.42 at code 15
-* The number of diode units sets k.
-xret1 ret ret vdd vdd sg13_lv_pmos w=1u l=1u
-xret2 ret ret vdd vdd sg13_lv_pmos w=1u l=1u
-xret3 ret ret vdd vdd sg13_lv_pmos w=1u l=1u
-xret4 ret ret vdd vdd sg13_lv_pmos w=1u l=1u
-xret5 ret ret vdd vdd sg13_lv_pmos w=1u l=1u
-xret6 ret ret vdd vdd sg13_lv_pmos w=1u l=1u
-* keeps ret near x at code 15 so M2 sees the drain voltage of M1
-xretout nret ret vdd vdd sg13_lv_pmos w=1u l=1u
-xnret nret nret vss vss sg13_lv_nmos w=2u l=2u
-xnretout pref nret vss vss sg13_lv_nmos w=2u l=2u
+* return mirror, k = 4, so M = (1/9)/4 = 1/36
+* Wide units keep ret high enough for M2's cascode at most corners.
+xret1 ret ret vdd vdd sg13_lv_pmos w=16u l=2u
+xret2 ret ret vdd vdd sg13_lv_pmos w=16u l=2u
+xret3 ret ret vdd vdd sg13_lv_pmos w=16u l=2u
+xret4 ret ret vdd vdd sg13_lv_pmos w=16u l=2u
+xretout nret ret vdd vdd sg13_lv_pmos w=16u l=2u
+xnret aret nret vss vss sg13_lv_nmos w=1u l=2u
+xncret nret vcn aret vss sg13_lv_nmos w=1u l=0.5u
+xnretout aretout nret vss vss sg13_lv_nmos w=1u l=2u
+xncretout pref vcn aretout vss sg13_lv_nmos w=1u l=0.5u
 
-* DAC reference, carries I_B + I_ret/k
+* DAC reference, carries 4/5 I_B + I_2/k
 xpref pref pref vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 
 * code inverters
@@ -105,9 +127,8 @@ xu15 s15 pref vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 xsx15 x d3n s15 vdd sg13_lv_pmos w=2u l=0.13u
 xsd15 vss d3p s15 vdd sg13_lv_pmos w=2u l=0.13u
 
-* keep-alive, two units in series for half a unit
-xka1 ka pref vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-xka2 x pref ka vdd sg13_lv_pmos w=8u l=1u ng=2
+* keep-alive, one unit, so the loop stays closed and M1 saturated at code 0
+xka x pref vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 
 * dummies
 xdum1 vdd vdd vdd vdd sg13_lv_pmos w=8u l=1u ng=2

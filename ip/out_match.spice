@@ -1,10 +1,10 @@
 * polar_pa output coil and match
 .subckt out_match d rfout vdd vss
 
-* coil, 6.9 nH at Q 10 (10.58 ohm), also tunes out 63 fF at the drain
-l1 vdd coil 6.9n
-r1 coil d 10.58
+* coil, 6.4 nH at Q 10, tunes the drain about 14 degrees capacitive at tt
+l1 vdd coil 6.4n
+r1 coil d 9.81
 
-* series match, 0.71 pF turns 50 ohm into 219 ohm at the drain
-xcs d rfout cap_cmim w=21.7u l=21.7u
+* series match, 0.62 pF turns 50 ohm into about 270 ohm at the drain
+xcs d rfout cap_cmim w=20.3u l=20.3u
 .ends out_match

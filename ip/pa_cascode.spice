@@ -10,16 +10,18 @@ xrb vb g1 vss rppd w=0.5u l=19u b=0
 * 0.2 V within 100 ns, so vb is decoupled at the resistor's far end.
 xcvb vb vss cap_cmim w=26u l=26u
 
-* switch M_O1, 150 um holds s2 near 35 mV at the pulse peak
+* switch M_O1, 150 um holds s2 near 50 mV at the pulse peak
 xmo1 s2 g1 vss vss sg13_lv_nmos w=150u l=0.13u ng=75
 
-* cascode M_O2, 146 units of 0.5 um for a 6.1 mA pulse at vg 0.85 V
-xmo2 d vg s2 vss sg13_lv_nmos w=73u l=0.13u ng=146
+* cascode M_O2, 237 fingers of 0.5 um (26.3 per M1 finger), 8.3 mA pulse at tt
+xmo2 d vg s2 vss sg13_lv_nmos w=118.5u l=0.13u ng=237
+
+* Neutralization, 300 fF from the drain to s2. When M_O1 turns off, the drain's
+* rise lifts s2 and cuts M_O2 off, instead of M_O1's falling gate holding s2
+* down through its overlap. Without it M_O2 conducted for 214 degrees even with
+* vb 0.2 V under threshold.
+xcn d s2 cap_cmim w=14.1u l=14.1u
 
 * cascode gate decoupling, 3.04 pF
 xcdec vg vss cap_cmim w=45u l=45u
-
-* wire load estimates
-xcwg vg vss cparasitic c=20f
-xcwd d vss cparasitic c=20f
 .ends pa_cascode

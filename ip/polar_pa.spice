@@ -4,4 +4,8 @@ xpre rfin in in drv vdd vss preamp
 xpa drv vb vg d vss pa_cascode
 xout d rfout vdd vss out_match
 xbias vdd vss ibias d0 d1 d2 d3 vg vg vb env_bias
+
+* wire loads between the leaves
+xcwg vg vss cparasitic c=20f
+xcwd d vss cparasitic c=20f
 .ends polar_pa
