@@ -1,37 +1,36 @@
 * Envelope DAC and bias generators
 .subckt env_dac vdd vss ibias d0 d1 d2 d3 x ret vb vbp4
 
-* Input mirror, 1u/2u units. Every NMOS mirror has a low-voltage cascode
-* (gate vcn), so its units sit at the same V_DS whatever the PMOS diode above
-* does with supply and corner. Without it the reference moved 12% over corners.
-xnin1 ain ibias vss vss sg13_lv_nmos w=1u l=2u
-xnin2 ain ibias vss vss sg13_lv_nmos w=1u l=2u
-xnin3 ain ibias vss vss sg13_lv_nmos w=1u l=2u
-xnin4 ain ibias vss vss sg13_lv_nmos w=1u l=2u
-xnin5 ain ibias vss vss sg13_lv_nmos w=1u l=2u
-xncin ibias vcn ain vss sg13_lv_nmos w=5u l=0.5u
+* Input mirror, 1u/2u units. Every NMOS mirror has a low-voltage cascode whose
+* gate is the ibias pin, so its units sit at the same V_DS whatever the PMOS
+* diode above does with supply and corner. Without it the reference moved 12%
+* over corners. The 12 kohm rppd puts the units' drains about 0.25 V up and
+* makes the cascode bias from I_B itself, so there is no zero-current state.
+xrcn ibias ibn vss rppd w=0.5u l=23.1u b=0
+xncin ibn ibias ain vss sg13_lv_nmos w=5u l=0.5u
+xnin1 ain ibn vss vss sg13_lv_nmos w=1u l=2u
+xnin2 ain ibn vss vss sg13_lv_nmos w=1u l=2u
+xnin3 ain ibn vss vss sg13_lv_nmos w=1u l=2u
+xnin4 ain ibn vss vss sg13_lv_nmos w=1u l=2u
+xnin5 ain ibn vss vss sg13_lv_nmos w=1u l=2u
 
 * DAC reference sink, 4/5 of I_B
-xnref1 aref ibias vss vss sg13_lv_nmos w=1u l=2u
-xnref2 aref ibias vss vss sg13_lv_nmos w=1u l=2u
-xnref3 aref ibias vss vss sg13_lv_nmos w=1u l=2u
-xnref4 aref ibias vss vss sg13_lv_nmos w=1u l=2u
-xncref pref vcn aref vss sg13_lv_nmos w=4u l=0.5u
+xnref1 aref ibn vss vss sg13_lv_nmos w=1u l=2u
+xnref2 aref ibn vss vss sg13_lv_nmos w=1u l=2u
+xnref3 aref ibn vss vss sg13_lv_nmos w=1u l=2u
+xnref4 aref ibn vss vss sg13_lv_nmos w=1u l=2u
+xncref pref ibias aref vss sg13_lv_nmos w=4u l=0.5u
 
 * M4 reference sink, I_B
-xnbias1 abias ibias vss vss sg13_lv_nmos w=1u l=2u
-xnbias2 abias ibias vss vss sg13_lv_nmos w=1u l=2u
-xnbias3 abias ibias vss vss sg13_lv_nmos w=1u l=2u
-xnbias4 abias ibias vss vss sg13_lv_nmos w=1u l=2u
-xnbias5 abias ibias vss vss sg13_lv_nmos w=1u l=2u
-xncbias vbp4 vcn abias vss sg13_lv_nmos w=5u l=0.5u
+xnbias1 abias ibn vss vss sg13_lv_nmos w=1u l=2u
+xnbias2 abias ibn vss vss sg13_lv_nmos w=1u l=2u
+xnbias3 abias ibn vss vss sg13_lv_nmos w=1u l=2u
+xnbias4 abias ibn vss vss sg13_lv_nmos w=1u l=2u
+xnbias5 abias ibn vss vss sg13_lv_nmos w=1u l=2u
+xncbias vbp4 ibias abias vss sg13_lv_nmos w=5u l=0.5u
 
 * M4 reference, 6 of M4's 28 fingers
 xpbias vbp4 vbp4 vdd vdd sg13_lv_pmos w=48u l=0.5u ng=6
-
-* cascode bias, I_B/12, about 0.2 V on the mirror units
-xpcn vcn vbp4 vdd vdd sg13_lv_pmos w=4u l=0.5u
-xncn vcn vcn vss vss sg13_lv_nmos w=0.5u l=8u
 
 * vb source, I_B/6
 xpbvb vb vbp4 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
@@ -47,9 +46,9 @@ xret3 ret ret vdd vdd sg13_lv_pmos w=16u l=2u
 xret4 ret ret vdd vdd sg13_lv_pmos w=16u l=2u
 xretout nret ret vdd vdd sg13_lv_pmos w=16u l=2u
 xnret aret nret vss vss sg13_lv_nmos w=1u l=2u
-xncret nret vcn aret vss sg13_lv_nmos w=1u l=0.5u
+xncret nret ibias aret vss sg13_lv_nmos w=1u l=0.5u
 xnretout aretout nret vss vss sg13_lv_nmos w=1u l=2u
-xncretout pref vcn aretout vss sg13_lv_nmos w=1u l=0.5u
+xncretout pref ibias aretout vss sg13_lv_nmos w=1u l=0.5u
 
 * DAC reference, carries 4/5 I_B + I_2/k
 xpref pref pref vdd vdd sg13_lv_pmos w=8u l=1u ng=2

@@ -145,14 +145,16 @@ class WalkTest(unittest.TestCase):
         return cls.BASE + cls.LSB * (code - 0.6 * short)
 
     @classmethod
-    def record(cls, sequence):
+    def record(cls, sequence, tau=None, period=None):
+        tau = tau or cls.TAU
+        period = period or cls.PERIOD
         levels = [cls.level(code) for code in sequence]
-        t = uneven_time(0, len(levels) * cls.PERIOD, 40, seed=4)
-        sample = np.minimum((t / cls.PERIOD).astype(int), len(levels) - 1)
-        start = sample * cls.PERIOD
+        t = uneven_time(0, len(levels) * period, 40, seed=4)
+        sample = np.minimum((t / period).astype(int), len(levels) - 1)
+        start = sample * period
         target = np.array(levels)[sample]
         previous = np.array(levels[:1] + levels[:-1])[sample]
-        height = target + (previous - target) * np.exp(-(t - start) / cls.TAU)
+        height = target + (previous - target) * np.exp(-(t - start) / tau)
         return levels, t, height * np.cos(2 * np.pi * CARRIER * t + 0.3)
 
     @classmethod
@@ -247,6 +249,37 @@ class WalkTest(unittest.TestCase):
         self.assertGreater(result["settle_ns_19"], result["settle_ns_16"] + 0.4)
         self.assertEqual((result["steps_mid"], result["steps_mid_of"]), (1, 1))
 
+    def test_slow_step_is_caught(self):
+        # With tau = 40 ns a 15-code step needs 136 ns to come within half an LSB, so it is still moving
+        # when its 100 ns sample ends; the mean of its own last 20 ns would have called it settled at 79 ns
+        period, tau = 100e-9, 40e-9
+        _, t, v = self.record(self.SEQUENCE, tau=tau, period=period)
+        with tempfile.TemporaryDirectory() as folder:
+            path = write_table(Path(folder) / "walk.txt", ["time", "v(rfout)"], t, v)
+            status, out, err = run_cli("walk", path, "--freq", CARRIER, "--t0", 0, "--period", period,
+                                       "--sequence", ",".join(map(str, self.SEQUENCE)), "--tail", 20e-9)
+        self.assertEqual(status, 0, err)
+        result = figures(out)
+        self.assertEqual(result["settle_ns_16"], 100)
+        self.assertEqual(result["settle_ns_17"], 100)
+        self.assertEqual(result["settle_max_ns"], 100)
+        # 15 to 7 is 7.4 LSB here, which still leaves 0.61 LSB after 100 ns
+        self.assertEqual(result["settle_ns_18"], 100)
+
+        # At tau = 20 ns the same steps settle inside the sample, at tau ln(step / half an LSB)
+        levels, t, v = self.record(self.SEQUENCE, tau=20e-9, period=period)
+        with tempfile.TemporaryDirectory() as folder:
+            path = write_table(Path(folder) / "walk.txt", ["time", "v(rfout)"], t, v)
+            status, out, err = run_cli("walk", path, "--freq", CARRIER, "--t0", 0, "--period", period,
+                                       "--sequence", ",".join(map(str, self.SEQUENCE)), "--tail", 20e-9)
+        self.assertEqual(status, 0, err)
+        result = figures(out)
+        fit_lsb = np.polyfit(range(16), levels[:16], 1)[0]
+        step = abs(levels[17] - levels[16])
+        self.assertAlmostEqual(result["settle_ns_17"] * 1e-9, 20e-9 * math.log(step / (0.5 * fit_lsb)),
+                               delta=1.5 / CARRIER)
+        self.assertLess(result["settle_max_ns"], 80)
+
     def test_command_line_checks_sequence(self):
         with tempfile.TemporaryDirectory() as folder:
             path = write_table(Path(folder) / "walk.txt", ["time", "v(rfout)"], self.t, self.v)
@@ -289,6 +322,37 @@ class InlTest(unittest.TestCase):
         doubled_inl, doubled_lsb, _ = meas.inl_lsb([2 * value for value in amplitudes])
         self.assertAlmostEqual(doubled_inl, inl, places=9)
         self.assertAlmostEqual(doubled_lsb, 2 * measured_lsb, places=12)
+
+    @staticmethod
+    def bumped(bumps, count=16, lsb=0.025):
+        amplitudes = [0.01 + lsb * code for code in range(count)]
+        for code, size in bumps.items():
+            amplitudes[code] += size * lsb
+        return amplitudes
+
+    @staticmethod
+    def exact_inl(amplitudes):
+        codes = np.arange(len(amplitudes), dtype=float)
+        slope, offset = np.polyfit(codes, amplitudes, 1)
+        return np.max(np.abs(np.asarray(amplitudes) - slope * codes - offset)) / slope
+
+    def test_downward_bump(self):
+        # A dip must count as much as a peak; the worst residual is negative here
+        amplitudes = self.bumped({9: -0.5})
+        inl, _, residuals = meas.inl_lsb(amplitudes)
+        self.assertLess(residuals[9], 0)
+        self.assertAlmostEqual(inl, self.exact_inl(amplitudes), places=9)
+        self.assertGreater(inl, 0.4)
+
+    def test_opposite_bumps_in_both_orders(self):
+        # Unequal bumps of opposite sign: the larger sets the figure wherever it sits
+        for bumps in ({3: 0.25, 12: -0.6}, {3: -0.6, 12: 0.25}, {3: 0.6, 12: -0.25}, {3: -0.25, 12: 0.6}):
+            with self.subTest(bumps=bumps):
+                amplitudes = self.bumped(bumps)
+                inl, _, _ = meas.inl_lsb(amplitudes)
+                self.assertAlmostEqual(inl, self.exact_inl(amplitudes), places=9)
+                self.assertGreater(inl, 0.5)
+                self.assertLess(inl, 0.7)
 
     def test_falling_or_short_fails(self):
         with self.assertRaises(meas.MeasureError):
@@ -334,21 +398,44 @@ class PhaseMarginTest(unittest.TestCase):
         two = 1e4 / ((1 + 1j * self.FREQ / 1e6) * (1 + 1j * self.FREQ / 300e6))
         worse, _ = two_pole_margin(1e4, 1e6, 300e6)
         with tempfile.TemporaryDirectory() as folder:
-            first = write_table(Path(folder) / "ls_code_3.txt", ["frequency", "re", "im"], self.FREQ, one.real, one.imag)
-            second = write_table(Path(folder) / "ls_code_12.txt", ["frequency", "re", "im"], self.FREQ, two.real, two.imag)
-            for files in ((first, second), (second, first)):
-                with self.subTest(files=files):
-                    status, out, err = run_cli("loop", *files, "--name", "ls")
+            pattern = str(Path(folder) / "ls_{code}.txt")
+            # The worse loop under the lower code, then under the higher one
+            for low, high in ((one, two), (two, one)):
+                with self.subTest(worse_last=low is one):
+                    write_table(Path(folder) / "ls_3.txt", ["frequency", "re", "im"], self.FREQ, low.real, low.imag)
+                    write_table(Path(folder) / "ls_12.txt", ["frequency", "re", "im"], self.FREQ, high.real, high.imag)
+                    status, out, err = run_cli("loop", pattern, "--codes", "3,12", "--name", "ls")
                     self.assertEqual(status, 0, err)
                     result = figures(out)
-                    self.assertEqual(set(result), {"ls_pm_deg_3", "ls_fc_mhz_3", "ls_pm_deg_12",
-                                                   "ls_fc_mhz_12", "ls_pm_min_deg"})
-                    self.assertAlmostEqual(result["ls_pm_deg_3"], 90, delta=2)
+                    self.assertEqual(list(result), ["ls_pm_deg_3", "ls_fc_mhz_3", "ls_pm_deg_12",
+                                                    "ls_fc_mhz_12", "ls_pm_min_deg"])
+                    self.assertAlmostEqual(result["ls_pm_deg_3" if low is one else "ls_pm_deg_12"], 90, delta=2)
                     self.assertAlmostEqual(result["ls_pm_min_deg"], worse, delta=1)
 
-            status, out, err = run_cli("loop", first, "--name", "pre", "--min-name", "pre_pm_deg")
+            single = str(Path(folder) / "ls_3.txt")
+            status, out, err = run_cli("loop", single, "--name", "pre", "--min-name", "pre_pm_deg")
             self.assertEqual(status, 0, err)
-            self.assertEqual(list(figures(out)), ["pre_pm_deg_3", "pre_fc_mhz_3", "pre_pm_deg"])
+            self.assertEqual(list(figures(out)), ["pre_pm_deg_0", "pre_fc_mhz_0", "pre_pm_deg"])
+
+    def test_missing_code_fails(self):
+        one = one_pole(self.FREQ, 1000, 1e6)
+        with tempfile.TemporaryDirectory() as folder:
+            pattern = str(Path(folder) / "ls_{code}.txt")
+            for code in (0, 1, 2):
+                write_table(Path(folder) / f"ls_{code}.txt", ["frequency", "re", "im"], self.FREQ, one.real, one.imag)
+            status, out, err = run_cli("loop", pattern, "--codes", "0-2", "--name", "ls")
+            self.assertEqual(status, 0, err)
+            Path(folder, "ls_1.txt").unlink()
+            status, out, err = run_cli("loop", pattern, "--codes", "0-2", "--name", "ls")
+            self.assertEqual((status, out), (1, ""))
+            self.assertIn("ls_1.txt", err)
+            # A pattern needs its codes named, and a single file takes none
+            status, out, _ = run_cli("loop", pattern, "--name", "ls")
+            self.assertEqual((status, out), (2, ""))
+            status, out, _ = run_cli("loop", str(Path(folder) / "ls_0.txt"), "--codes", "0", "--name", "ls")
+            self.assertEqual((status, out), (2, ""))
+            status, out, _ = run_cli("loop", pattern, "--codes", "2,1", "--name", "ls")
+            self.assertEqual((status, out), (2, ""))
 
     def test_complex_column_pair(self):
         status, out, err = run_cli("loop", CASES / "complex_pair.txt", "--name", "pre", "--min-name", "pre_pm_deg")
@@ -374,17 +461,29 @@ class BandwidthTest(unittest.TestCase):
         wide = np.abs(one_pole(self.FREQ, 1.0, 20e6))
         narrow = one_pole(self.FREQ, 1.0, 4e6)
         with tempfile.TemporaryDirectory() as folder:
-            first = write_table(Path(folder) / "envbw_1.txt", ["frequency", "mag"], self.FREQ, wide)
-            second = write_table(Path(folder) / "envbw_15.txt", ["frequency", "re", "im"],
-                                 self.FREQ, narrow.real, narrow.imag)
-            for files in ((first, second), (second, first)):
-                with self.subTest(files=files):
-                    status, out, err = run_cli("envbw", *files, "--min-name", "bw_min_mhz")
+            pattern = str(Path(folder) / "envbw_{code}.txt")
+            for first, second in ((wide, narrow), (narrow, wide)):
+                with self.subTest(narrow_last=first is wide):
+                    for code, response in ((1, first), (15, second)):
+                        write_table(Path(folder) / f"envbw_{code}.txt", ["frequency", "re", "im"],
+                                    self.FREQ, np.real(response), np.imag(response))
+                    status, out, err = run_cli("envbw", pattern, "--codes", "1,15", "--min-name", "bw_min_mhz")
                     self.assertEqual(status, 0, err)
                     result = figures(out)
-                    self.assertEqual(set(result), {"bw_mhz_1", "bw_mhz_15", "bw_min_mhz"})
-                    self.assertAlmostEqual(result["bw_mhz_1"], 20, delta=0.2)
+                    self.assertEqual(list(result), ["bw_mhz_1", "bw_mhz_15", "bw_min_mhz"])
+                    self.assertAlmostEqual(result["bw_mhz_1" if first is wide else "bw_mhz_15"], 20, delta=0.2)
                     self.assertAlmostEqual(result["bw_min_mhz"], 4, delta=0.04)
+
+            write_table(Path(folder) / "envbw_1.txt", ["frequency", "mag"], self.FREQ, wide)
+            status, out, err = run_cli("envbw", pattern, "--codes", "1,15")
+            self.assertEqual(status, 0, err)
+            self.assertAlmostEqual(figures(out)["bw_mhz_1"], 20, delta=0.2)
+
+            # With only one of the named codes there, the bench fails instead of judging the rest
+            Path(folder, "envbw_1.txt").unlink()
+            status, out, err = run_cli("envbw", pattern, "--codes", "1,15")
+            self.assertEqual((status, out), (1, ""))
+            self.assertIn("envbw_1.txt", err)
 
 
 class AmpmTest(unittest.TestCase):
@@ -470,6 +569,53 @@ class SupplyTest(unittest.TestCase):
             self.assertEqual((status, out), (1, ""))
 
 
+class ConductionTest(unittest.TestCase):
+
+    @staticmethod
+    def pulses(angle_deg, seed, periods=14):
+        """Cosine-topped pulses that are zero outside the given conduction angle."""
+        t = uneven_time(0, periods / CARRIER, 240, seed=seed)
+        edge = math.cos(math.radians(angle_deg) / 2)
+        wave = np.cos(2 * np.pi * CARRIER * t + 0.7)
+        return t, 8e-3 * np.maximum(wave - edge, 0) / (1 - edge)
+
+    @staticmethod
+    def above_share(angle_deg, share=0.05):
+        # The part of the pulse above share of its peak
+        edge = math.cos(math.radians(angle_deg) / 2)
+        return 2 * math.degrees(math.acos(edge + share * (1 - edge)))
+
+    def test_known_angles(self):
+        for angle in (120.0, 170.0, 240.0):
+            with self.subTest(angle=angle):
+                t, current = self.pulses(angle, seed=13)
+                measured = meas.conduction_deg(t, current, CARRIER, 10)
+                self.assertAlmostEqual(measured, self.above_share(angle), delta=1.0)
+
+    def test_share_and_window(self):
+        t, current = self.pulses(170.0, seed=14)
+        self.assertAlmostEqual(meas.conduction_deg(t, current, CARRIER, 10, share=0.5),
+                               self.above_share(170.0, 0.5), delta=1.0)
+        with self.assertRaises(meas.MeasureError):
+            meas.conduction_deg(t, current, CARRIER, 20)
+        with self.assertRaises(meas.MeasureError):
+            meas.conduction_deg(t, -current, CARRIER, 10)
+        with self.assertRaises(meas.MeasureError):
+            meas.conduction_deg(t, current, CARRIER, 10, share=1.5)
+
+    def test_from_the_drain_file(self):
+        t, current = self.pulses(150.0, seed=15)
+        drain = 1.2 - 0.6 * np.cos(2 * np.pi * CARRIER * t + 0.7)
+        with tempfile.TemporaryDirectory() as folder:
+            load = write_table(Path(folder) / "pout.txt", ["time", "v(rfout)"], t, 0.3 * np.cos(2 * np.pi * CARRIER * t))
+            path = write_table(Path(folder) / "drain.txt", ["time", "v(d)", "id"], t, drain, current)
+            status, out, err = run_cli("pout", load, "--freq", CARRIER, "--cycles", 10, "--drain", path)
+        self.assertEqual(status, 0, err)
+        result = figures(out)
+        self.assertAlmostEqual(result["conduction_deg"], self.above_share(150.0), delta=1.0)
+        self.assertAlmostEqual(result["pulse_ma"], 8.0, delta=0.05)
+
+
 class StartupTest(unittest.TestCase):
 
     def settling_table(self, folder, name, tau_fast, tau_slow, stop):
@@ -533,7 +679,7 @@ class CommandLineTest(unittest.TestCase):
 
     def test_codes(self):
         lsb, bump = 0.025, 0.3
-        t = uneven_time(0, 12 / CARRIER, 40, seed=6)
+        t = uneven_time(0, 24 / CARRIER, 40, seed=6)
         amplitudes = [0.01 + lsb * code for code in range(16)]
         amplitudes[6] += bump * lsb
         # Codes below 4 carry a wild phase that --ampm-from must leave out
@@ -564,6 +710,52 @@ class CommandLineTest(unittest.TestCase):
             status, out, err = run_cli("codes", pattern, "--freq", CARRIER, "--cycles", 10)
             self.assertEqual((status, out), (1, ""))
             self.assertIn("code_9.txt", err)
+
+    def code_records(self, folder, amplitudes, early=None, periods=30):
+        """One record a code; with `early`, the first periods carry other amplitudes."""
+        t = uneven_time(0, periods / CARRIER, 40, seed=11)
+        switch = (periods - 20) / CARRIER
+        for code, amplitude in enumerate(amplitudes):
+            height = np.where(t < switch, early[code], amplitude) if early is not None else amplitude
+            write_table(Path(folder) / f"code_{code}.txt", ["time", "v(rfout)"], t,
+                        height * np.cos(2 * np.pi * CARRIER * t))
+        return str(Path(folder) / "code_{code}.txt")
+
+    def test_codes_use_the_last_window(self):
+        # The first 10 periods lie 3 LSB off the line at every other code; only the last window counts
+        lsb = 0.02
+        amplitudes = [0.01 + lsb * code for code in range(16)]
+        early = [value + (3 * lsb if code % 2 else 0) for code, value in enumerate(amplitudes)]
+        with tempfile.TemporaryDirectory() as folder:
+            pattern = self.code_records(folder, amplitudes, early)
+            status, out, err = run_cli("codes", pattern, "--freq", CARRIER, "--cycles", 10)
+            self.assertEqual(status, 0, err)
+            result = figures(out)
+            self.assertAlmostEqual(result["inl_lsb"], 0, delta=0.02)
+            self.assertAlmostEqual(result["amp_mv_7"] / (1e3 * amplitudes[7]), 1, delta=0.005)
+
+    def test_codes_still_moving_fail(self):
+        # Code 9 moves by 0.2 LSB between the last two windows of 10 periods
+        lsb = 0.02
+        amplitudes = [0.01 + lsb * code for code in range(16)]
+        early = list(amplitudes)
+        with tempfile.TemporaryDirectory() as folder:
+            t = uneven_time(0, 30 / CARRIER, 40, seed=12)
+            for code, amplitude in enumerate(amplitudes):
+                height = amplitude + (0.2 * lsb * np.where(t < 20 / CARRIER, -1, 0) if code == 9 else 0)
+                write_table(Path(folder) / f"code_{code}.txt", ["time", "v(rfout)"], t,
+                            height * np.cos(2 * np.pi * CARRIER * t))
+            pattern = str(Path(folder) / "code_{code}.txt")
+            status, out, err = run_cli("codes", pattern, "--freq", CARRIER, "--cycles", 10)
+            self.assertEqual((status, out), (1, ""))
+            self.assertIn("code_9.txt", err)
+            # A looser bound lets the same records through
+            status, out, err = run_cli("codes", pattern, "--freq", CARRIER, "--cycles", 10, "--settled-lsb", 0.5)
+            self.assertEqual(status, 0, err)
+            # Records of fewer than two windows cannot be checked, so they fail
+            pattern = self.code_records(folder, amplitudes, early, periods=15)
+            status, out, _ = run_cli("codes", pattern, "--freq", CARRIER, "--cycles", 10)
+            self.assertEqual((status, out), (1, ""))
 
     def test_script_exit_status(self):
         bad = subprocess.run([sys.executable, str(SCRIPT), "pout", str(CASES / "ragged.txt"),

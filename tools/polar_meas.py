@@ -178,18 +178,22 @@ def _waveform(t, v):
     return t, _matching("voltage", v, t)
 
 
-def fundamental(t, v, freq, cycles):
-    """Amplitude and phase (deg, against cos 2 pi f t) over the last whole periods."""
+def fundamental(t, v, freq, cycles, before=0):
+    """Amplitude and phase (deg, against cos 2 pi f t) over whole periods at the record's end.
+
+    The window is the last `cycles` periods, or with `before` it ends that many periods earlier."""
     t, v = _waveform(t, v)
     freq = _positive("freq", freq)
     cycles = _whole("cycles", cycles, 1)
+    before = _whole("before", before, 0)
 
-    span = cycles / freq
-    start = t[-1] - span
+    end = t[-1] - before / freq
+    start = end - cycles / freq
     if start < t[0] - 1e-6 / freq:
-        raise MeasureError(f"record holds {(t[-1] - t[0]) * freq:.3f} periods, fewer than the {cycles} asked for")
+        raise MeasureError(f"record holds {(t[-1] - t[0]) * freq:.3f} periods, fewer than the "
+                           f"{cycles + before} asked for")
 
-    points = _points_per_period(t, freq, start, t[-1])
+    points = _points_per_period(t, freq, start, end)
     phasor = _phasors(t, v, freq, np.array([start]), cycles, points)[0]
     phase = math.degrees(math.atan2(phasor.imag, phasor.real))
     if phase <= -180.0:
@@ -210,6 +214,28 @@ def mean_over(t, v, freq, cycles):
     grid = start + np.arange(cycles * points + 1) / (points * freq)
     samples = np.interp(grid, t, v)
     return float((np.sum(samples) - 0.5 * (samples[0] + samples[-1])) / (cycles * points))
+
+
+def conduction_deg(t, current, freq, cycles, share=0.05):
+    """Conduction angle (deg): the part of each period in which a pulse train exceeds `share` of its peak,
+    over the last whole periods."""
+    t, current = _waveform(t, current)
+    freq = _positive("freq", freq)
+    cycles = _whole("cycles", cycles, 1)
+    if not 0 < share < 1:
+        raise MeasureError(f"share must lie between 0 and 1, got {share:g}")
+
+    start = t[-1] - cycles / freq
+    if start < t[0] - 1e-6 / freq:
+        raise MeasureError(f"record holds {(t[-1] - t[0]) * freq:.3f} periods, fewer than the {cycles} asked for")
+    # A fine grid, so the angle resolves to a quarter of a degree
+    points = max(1440, _points_per_period(t, freq, start, t[-1]))
+    grid = start + (np.arange(cycles * points) + 0.5) / (points * freq)
+    samples = np.interp(grid, t, current)
+    peak = np.max(samples)
+    if not peak > 0:
+        raise MeasureError(f"the current never turns positive (peak {peak:.4g})")
+    return float(360.0 * np.count_nonzero(samples > share * peak) / samples.size)
 
 
 def envelope(t, v, freq):
@@ -418,15 +444,15 @@ def _in_file(path, function, *args):
         raise MeasureError(f"{path}: {error}") from None
 
 
-def _labels(paths):
-    numbers = [re.findall(r"\d+", Path(path).stem) for path in paths]
-    if all(numbers):
-        labels = [int(found[-1]) for found in numbers]
-    else:
-        labels = list(range(len(paths)))
-    if len(set(labels)) != len(labels):
-        raise UsageError("two files carry the same number in their names: " + " ".join(paths))
-    return labels
+def _expected_files(pattern, codes):
+    """(label, path) for each code named, or the one file of a pattern without {code}."""
+    if "{code}" in pattern:
+        if codes is None:
+            raise UsageError("a file pattern with {code} needs --codes")
+        return [(code, pattern.replace("{code}", str(code))) for code in codes]
+    if codes is not None:
+        raise UsageError("--codes needs a file pattern with {code}")
+    return [(0, pattern)]
 
 
 def run_pout(args):
@@ -466,7 +492,8 @@ def drain_figures(path, freq, cycles):
     window = t >= t[-1] - cycles / freq
     return [("pulse_ma", float(np.max(current[window])) * 1e3),
             ("drain_dc_ma", _in_file(path, mean_over, t, current, freq, cycles) * 1e3),
-            ("drain_mw", delivered * 1e3)]
+            ("drain_mw", delivered * 1e3),
+            ("conduction_deg", _in_file(path, conduction_deg, t, current, freq, cycles))]
 
 
 def run_settle(args):
@@ -493,15 +520,27 @@ def run_codes(args):
         raise UsageError(f"{beyond} exists, but --codes is {args.codes}")
 
     amplitudes = []
+    earlier = []
     phases = []
+    paths = []
     for code in range(args.codes):
         path = args.pattern.replace("{code}", str(code))
         t, v = _load_waveform(path)
         amplitude, phase = _in_file(path, fundamental, t, v, args.freq, args.cycles)
+        previous, _ = _in_file(path, fundamental, t, v, args.freq, args.cycles, args.cycles)
         amplitudes.append(amplitude)
+        earlier.append(previous)
         phases.append(phase)
+        paths.append(path)
 
     inl, lsb, _ = inl_lsb(amplitudes)
+
+    # A record still moving at its end gives a window-dependent amplitude, not a code's level
+    for path, amplitude, previous in zip(paths, amplitudes, earlier):
+        drift = abs(amplitude - previous) / lsb
+        if drift > args.settled_lsb:
+            raise MeasureError(f"{path}: the last two windows of {args.cycles} periods differ by {drift:.3g} LSB "
+                               f"(at most {args.settled_lsb:g}), so the record ends before the amplitude settles")
     figures = []
     for code, (amplitude, phase) in enumerate(zip(amplitudes, phases)):
         figures += [(f"amp_mv_{code}", amplitude * 1e3), (f"phase_deg_{code}", phase)]
@@ -510,10 +549,9 @@ def run_codes(args):
 
 
 def run_loop(args):
-    labels = _labels(args.files)
     figures = []
     margins = []
-    for path, label in zip(args.files, labels):
+    for label, path in _expected_files(args.pattern, args.codes):
         freq, re_part, im_part = _load_response(path, (3,))
         margin, crossover = _in_file(path, phase_margin, freq, re_part, im_part)
         margins.append(margin)
@@ -523,10 +561,9 @@ def run_loop(args):
 
 
 def run_envbw(args):
-    labels = _labels(args.files)
     figures = []
     bandwidths = []
-    for path, label in zip(args.files, labels):
+    for label, path in _expected_files(args.pattern, args.codes):
         columns = _load_response(path, (2, 3))
         freq = columns[0]
         magnitude = columns[1] if len(columns) == 2 else np.hypot(columns[1], columns[2])
@@ -569,15 +606,24 @@ def run_walk(args):
                ("steps_mid_of", len(single)), ("lsb_mv", lsb * 1e3)]
     figures += [(f"level_mv_{index}", level * 1e3) for index, level in enumerate(levels)]
 
-    # Only cycles inside the sample count, so the next sample's step is never seen as ringing.
-    # The guard keeps a cycle that ends on the sample edge with the sample before it.
+    # Each large step settles to the ramp's level for the same code, not to its own tail, so a step
+    # still moving at the end of its sample is caught. Only cycles inside the sample count, so the next
+    # sample's step is never seen as ringing; the guard keeps a cycle that ends on the sample edge with
+    # the sample before it.
+    ramp_level = {code: levels[args.first + position] for position, code in enumerate(ramp)}
     guard = 1e-9 * args.period
     settles = []
     for index in large:
+        code = sequence[index]
+        if code not in ramp_level:
+            raise UsageError(f"sample {index} steps to code {code}, which the ramp --first..--last does not hold")
         t_step = args.t0 + index * args.period
         window = (t_end > t_step + guard) & (t_end <= t_step + args.period + guard)
-        settle = _in_file(args.file, settling_time, t_end[window], amplitude[window], t_step,
-                          levels[index], 0.5 * lsb)
+        final = ramp_level[code]
+        settle = _in_file(args.file, settling_time, t_end[window], amplitude[window], t_step, final, 0.5 * lsb)
+        if abs(amplitude[window][-1] - final) > 0.5 * lsb:
+            # Unsettled at the sample's end: the step takes the whole sample and more
+            settle = args.period
         figures.append((f"settle_ns_{index}", settle * 1e9))
         settles.append(settle * 1e9)
     figures.append(("settle_max_ns", max(settles)))
@@ -621,15 +667,29 @@ def _codes(text):
         raise argparse.ArgumentTypeError(f"'{text}' is not a comma-separated list of codes") from None
 
 
+def _code_set(text):
+    """Codes as a list such as 0-15 or 1,2,4-7, each code once and rising."""
+    codes = []
+    try:
+        for field in text.split(","):
+            first, dash, last = field.partition("-")
+            codes += list(range(int(first), int(last) + 1)) if dash else [int(first)]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a list of codes such as 0-15 or 1,3,5") from None
+    if not codes or any(code < 0 for code in codes) or any(b <= a for a, b in zip(codes, codes[1:])):
+        raise argparse.ArgumentTypeError(f"'{text}' must name codes of 0 or more, each once, rising")
+    return codes
+
+
 def _figure_name(text):
     if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", text):
         raise argparse.ArgumentTypeError(f"'{text}' is not a figure name (letters, digits, underscores)")
     return text
 
 
-LABEL_RULE = ("Each file is labelled <i> by the last number in its name before the extension (ls_code_7.txt gives 7), so a shell "
-              "glob in any order labels correctly. If any file has no number in its name, the files are "
-              "labelled 0, 1, ... in the order given.")
+PATTERN_RULE = ("FILE_PATTERN holds {code}, which is replaced by each code that --codes names; every one of "
+                "those files must exist, and <i> is its code. A pattern without {code} is one file, labelled 0, "
+                "and takes no --codes.")
 
 
 def build_parser():
@@ -651,7 +711,8 @@ def build_parser():
                       help="supply voltage (V); FILE then also holds i(vdd), and ptot_mw and eff_pct are printed")
     pout.add_argument("--drain", metavar="DRAIN_FILE",
                       help="time, drain voltage and drain current of the output device; prints pulse_ma, "
-                           "drain_dc_ma and drain_mw (carrier power the device delivers)")
+                           "drain_dc_ma, drain_mw (carrier power the device delivers) and conduction_deg "
+                           "(the part of the period with the current above 5% of its peak)")
     pout.set_defaults(run=run_pout)
 
     settle = commands.add_parser("settle", help="settling of DC signals to their final values",
@@ -668,12 +729,17 @@ def build_parser():
     codes = commands.add_parser("codes", help="amplitude, INL and AM-PM over the amplitude codes",
                                 description="Each file holds time and the load voltage for one code. Prints "
                                             "amp_mv_<code>, phase_deg_<code>, lsb_mv, inl_lsb and "
-                                            "ampm_spread_deg (codes AMPM_FROM to the last).")
+                                            "ampm_spread_deg (codes AMPM_FROM to the last). Each record must "
+                                            "hold twice CYCLES periods, and its amplitude over the last CYCLES "
+                                            "must agree with the CYCLES before within SETTLED_LSB.")
     codes.add_argument("pattern", metavar="FILE_PATTERN", help="file name with {code}, e.g. run/code_{code}.txt")
     codes.add_argument("--freq", type=_positive_number, required=True, help="carrier frequency (Hz)")
     codes.add_argument("--cycles", type=_count, required=True, help="whole periods at the end of each record")
     codes.add_argument("--codes", type=_count, default=16, help="number of codes, 16 by default")
     codes.add_argument("--ampm-from", type=_index, default=4, help="first code of the AM-PM spread, 4 by default")
+    codes.add_argument("--settled-lsb", type=_positive_number, default=0.1,
+                       help="largest change of a code's amplitude between the last two windows of CYCLES "
+                            "periods, in LSB, 0.1 by default; a larger change fails")
     codes.set_defaults(run=run_codes)
 
     loop = commands.add_parser("loop", help="phase margin of loop-gain sweeps",
@@ -681,8 +747,9 @@ def build_parser():
                                            "(positive at low frequency). Prints <NAME>_pm_deg_<i>, "
                                            "<NAME>_fc_mhz_<i> and the lowest margin as <NAME>_pm_min_deg "
                                            "or MIN_NAME.",
-                               epilog=LABEL_RULE)
-    loop.add_argument("files", nargs="+", metavar="FILE")
+                               epilog=PATTERN_RULE)
+    loop.add_argument("pattern", metavar="FILE_PATTERN")
+    loop.add_argument("--codes", type=_code_set, help="codes whose files must all be there, e.g. 0-15")
     loop.add_argument("--name", type=_figure_name, required=True, help="prefix of the figure names")
     loop.add_argument("--min-name", type=_figure_name, help="exact name of the lowest margin")
     loop.set_defaults(run=run_loop)
@@ -691,8 +758,9 @@ def build_parser():
                                 description="Each file holds frequency and a magnitude (not dB), or "
                                             "frequency, re and im. Prints <NAME>_mhz_<i> and the lowest "
                                             "bandwidth (MHz) as <NAME>_min_mhz or MIN_NAME.",
-                                epilog=LABEL_RULE)
-    envbw.add_argument("files", nargs="+", metavar="FILE")
+                                epilog=PATTERN_RULE)
+    envbw.add_argument("pattern", metavar="FILE_PATTERN")
+    envbw.add_argument("--codes", type=_code_set, help="codes whose files must all be there, e.g. 1-15")
     envbw.add_argument("--name", type=_figure_name, default="bw", help="prefix of the figure names, bw by default")
     envbw.add_argument("--min-name", type=_figure_name, help="exact name of the lowest bandwidth")
     envbw.set_defaults(run=run_envbw)
@@ -704,8 +772,9 @@ def build_parser():
                                            "half an LSB), steps_mid (later single-code steps that move it half "
                                            "an LSB the code's way) out of steps_mid_of, lsb_mv, level_mv_<i> "
                                            "per sample, settle_ns_<i> for every sample whose code differs from "
-                                           "the previous one by more than one, to within half an LSB of its "
-                                           "settled level, and settle_max_ns, the longest of them.")
+                                           "the previous one by more than one, to within half an LSB of the "
+                                           "ramp's level for the same code (PERIOD where the sample ends "
+                                           "outside that band), and settle_max_ns, the longest of them.")
     walk.add_argument("file", metavar="FILE")
     walk.add_argument("--freq", type=_positive_number, required=True, help="carrier frequency (Hz)")
     walk.add_argument("--t0", type=_time, required=True, help="start of the first sample (s)")
