@@ -103,8 +103,245 @@ def draw_lvl_shift(leaf):
     raise NotImplementedError("lvl_shift is not drawn yet")
 
 
+def _pa_cascode_vias(leaf, layers, x1, y1, x2, y2):
+    """Squares of each via layer in layers on one grid, at least 0.05 um inside the box.
+
+    Rows go at 0.48 um because an array deeper than three needs 0.29 um between rows (V1.b1 to V4.b1).
+    Leaf.via is not used here, as it counts Via1 columns at 0.36 um and so overruns a long box."""
+    size, column_pitch, row_pitch = 0.19, 0.41, 0.48
+    columns = max(1, int((x2 - x1 - 0.1 - size) / column_pitch) + 1)
+    rows = max(1, int((y2 - y1 - 0.1 - size) / row_pitch) + 1)
+    left = (x1 + x2) / 2 - ((columns - 1) * column_pitch + size) / 2
+    bottom = (y1 + y2) / 2 - ((rows - 1) * row_pitch + size) / 2
+    for layer in layers:
+        for column in range(columns):
+            for row in range(rows):
+                x, y = left + column * column_pitch, bottom + row * row_pitch
+                leaf.rect(layer, x, y, x + size, y + size)
+
+
+def _pa_cascode_plate_via(leaf, bottom, x, y):
+    """Stack from bottom to TopMetal1 centred on (x, y), with four TopVia1 for the plate current."""
+    cell = leaf.pcell("via_stack", b_layer=bottom, t_layer="TopMetal1", vn_columns=2, vn_rows=2,
+                      vt1_columns=2, vt1_rows=2, vt2_columns=1, vt2_rows=1)
+    leaf.place(cell, x, y)
+    return cell.bbox().width() / 2000
+
+
+def _pa_cascode_row(leaf, fingers, finger_width, x, y, even_to, odd_to, gate_y):
+    """One nmos with its lower left Activ corner at (x, y).
+
+    Every source/drain strip gets a column of Via1 and a Metal2 wire, even strips to the height even_to
+    and odd strips to odd_to, and the gates are joined by a contacted poly bar centred on gate_y.
+    Returns the x extent of the bar."""
+    strip_pitch, strip_centre, gate_left, length = 0.51, 0.15, 0.34, 0.13
+    size, pitch = 0.19, 0.41
+
+    cell = leaf.pcell("nmos", w=f"{fingers * finger_width:g}u", l=f"{length:g}u", ng=str(fingers))
+    leaf.place(cell, x, y)
+
+    # source and drain strips
+    vias = max(1, int((finger_width - 0.29) / pitch) + 1)
+    column = vias * pitch - (pitch - size)
+    bottom = y + (finger_width - column) / 2
+    for strip in range(fingers + 1):
+        centre = x + strip_centre + strip * strip_pitch
+        for index in range(vias):
+            low = bottom + index * pitch
+            leaf.rect("Via1", centre - size / 2, low, centre + size / 2, low + size)
+        leaf.rect("Metal1", centre - 0.105, bottom - 0.05, centre + 0.105, bottom + column + 0.05)
+        target = even_to if strip % 2 == 0 else odd_to
+        leaf.rect("Metal2", centre - 0.1, min(bottom - 0.05, target), centre + 0.1, max(bottom + column + 0.05, target))
+
+    # gate bar
+    left = x + gate_left
+    right = left + (fingers - 1) * strip_pitch + length
+    leaf.via("GatPoly", "Metal1", left, gate_y - 0.15, right, gate_y + 0.15)
+    return left, right
+
+
 def draw_pa_cascode(leaf):
-    raise NotImplementedError("pa_cascode is not drawn yet")
+    # device sizes in um and finger counts, as in ip/pa_cascode.spice
+    MO1_W, MO1_NG = 150, 75
+    MO2_W, MO2_NG = 118.5, 237
+    CC_SIDE = 34
+    CVB_SIDE = 26
+    CN_SIDE = 14.1
+    CDEC_SIDE = 45
+    RB_W, RB_L = 0.5, 19
+
+    # M_O2 rows, odd so that the top bus is the drain
+    MO2_ROWS = 3
+
+    # stack pitches in um
+    SOURCE_GAP = 0.3        # Activ to bus, source side
+    GATE_GAP = 0.55         # Activ to bus, across the poly bar
+    GATE_OFFSET = 0.26      # Activ to the poly bar's centre
+    S2_BUS = 1.0
+    D_BUS = 1.2
+    POWER_BUS = 3.0         # d and vss on three metals each for the 9 mA pulse
+    STRAP = 1.5
+    STRAPS = 9              # alternately d on Metal4 and s2 on Metal3, d at both ends
+    RING = 1.0
+    CAP_GAP = 2.0           # MIM to MIM of another net, clears TopMetal1 space (1.64 um)
+    PLATE_MARGIN = 0.6      # Metal5 around the MIM in the cmim PCell
+    PLATE_REACH = 1.0       # TopMetal1 into a plate, which the PCell draws up to 0.45 um inside the MIM
+
+    mo1_finger = MO1_W / MO1_NG
+    mo2_finger = MO2_W / MO2_NG
+    counts = [MO2_NG // MO2_ROWS + (row < MO2_NG % MO2_ROWS) for row in range(MO2_ROWS)]
+    length = max(MO1_NG, max(counts)) * 0.51 + 0.3
+
+    # heights, bottom to top: vss bus, M_O1, s2 bus, then M_O2 rows between d and s2 buses
+    vss_bus = (0.0, POWER_BUS)
+    mo1_y = vss_bus[1] + 0.8
+    g1_y = mo1_y - GATE_OFFSET
+    s2_buses = [(mo1_y + mo1_finger + SOURCE_GAP, mo1_y + mo1_finger + SOURCE_GAP + S2_BUS)]
+    d_buses = []
+    rows = []
+    below = s2_buses[0]
+    for row in range(MO2_ROWS):
+        drain_up = row % 2 == 0
+        if drain_up:
+            activ = below[1] + SOURCE_GAP
+            gate_y = activ + mo2_finger + GATE_OFFSET
+            bottom = activ + mo2_finger + GATE_GAP
+        else:
+            activ = below[1] + GATE_GAP
+            gate_y = activ - GATE_OFFSET
+            bottom = activ + mo2_finger + SOURCE_GAP
+        height = POWER_BUS if row == MO2_ROWS - 1 else (D_BUS if drain_up else S2_BUS)
+        above = (bottom, bottom + height)
+        (d_buses if drain_up else s2_buses).append(above)
+        rows.append((counts[row], activ, gate_y, below if drain_up else above, above if drain_up else below))
+        below = above
+    top_bus = d_buses[-1]
+
+    def middle(bus):
+        return (bus[0] + bus[1]) / 2
+
+    # M_O1 and M_O2, sources of M_O1 on vss, drains of M_O2 on d
+    _pa_cascode_row(leaf, MO1_NG, mo1_finger, 0, mo1_y, middle(vss_bus), middle(s2_buses[0]), g1_y)
+    vg_rails = []
+    for fingers, activ, gate_y, s2_bus, d_bus in rows:
+        bar = _pa_cascode_row(leaf, fingers, mo2_finger, 0, activ, middle(s2_bus), middle(d_bus), gate_y)
+        vg_rails.append((bar[0], gate_y))
+
+    # s2 buses on Metal2 and Metal3, inner d buses on Metal2
+    for low, high in s2_buses:
+        leaf.rect("Metal2", 0, low, length, high)
+        leaf.rect("Metal3", 0, low, length, high)
+        _pa_cascode_vias(leaf, ["Via2"], 0, low, length, high)
+    for low, high in d_buses[:-1]:
+        leaf.rect("Metal2", 0, low, length, high)
+
+    # top d bus on Metal2 to Metal4
+    for layer in ("Metal2", "Metal3", "Metal4"):
+        leaf.rect(layer, 0, top_bus[0], length, top_bus[1])
+    _pa_cascode_vias(leaf, ["Via2", "Via3"], 0, top_bus[0], length, top_bus[1])
+    leaf.label("d", "Metal2", 0, top_bus[0], length, top_bus[1])
+
+    # straps between the buses
+    strap_x = [round(STRAP / 2 + index * (length - STRAP) / (STRAPS - 1), 2) for index in range(STRAPS)]
+    for index, x in enumerate(strap_x):
+        x1, x2 = x - STRAP / 2, x + STRAP / 2
+        if index % 2 == 0:
+            for low, high in d_buses[:-1]:
+                leaf.rect("Metal3", x1, low, x2, high)
+                leaf.rect("Metal4", x1, low, x2, high)
+                _pa_cascode_vias(leaf, ["Via2", "Via3"], x1, low, x2, high)
+            leaf.rect("Metal4", x1, middle(d_buses[0]), x2, middle(top_bus))
+        else:
+            leaf.rect("Metal3", x1, middle(s2_buses[0]), x2, middle(s2_buses[-1]))
+
+    # vss bus: substrate tie, Metal1 to Metal3
+    ring_left = -1.4 - RING
+    ring_right = length + 1.6 + RING
+    ring_top = top_bus[1] + 0.4 + RING
+    tie = leaf.pcell("ptap1", w=f"{ring_right - ring_left:g}u", l=f"{POWER_BUS - 0.6:g}u")
+    leaf.place(tie, ring_left, vss_bus[0] + 0.3)
+    for layer in ("Metal1", "Metal2", "Metal3"):
+        leaf.rect(layer, ring_left, vss_bus[0], ring_right, vss_bus[1])
+    _pa_cascode_vias(leaf, ["Via1", "Via2"], ring_left, vss_bus[0], ring_right, vss_bus[1])
+    leaf.label("vss", "Metal2", ring_left, vss_bus[0], ring_right, vss_bus[1])
+
+    # substrate ring on the other three sides
+    side = f"{ring_top - RING - 0.45 - vss_bus[1] - 0.3:g}u"
+    leaf.place(leaf.pcell("ptap1", w=f"{RING:g}u", l=side), ring_left, vss_bus[1] + 0.3)
+    leaf.place(leaf.pcell("ptap1", w=f"{RING:g}u", l=side), ring_right - RING, vss_bus[1] + 0.3)
+    leaf.place(leaf.pcell("ptap1", w=f"{ring_right - ring_left:g}u", l=f"{RING:g}u"), ring_left, ring_top - RING)
+    leaf.rect("Metal1", ring_left, vss_bus[1], ring_left + RING, ring_top)
+    leaf.rect("Metal1", ring_right - RING, vss_bus[1], ring_right, ring_top)
+    leaf.rect("Metal1", ring_left, ring_top - RING, ring_right, ring_top)
+
+    # cascode gate rails to a Metal2 trunk on the right
+    trunk = (length + 0.45, length + 1.25)
+    for left, gate_y in vg_rails:
+        leaf.rect("Metal1", left, gate_y - 0.08, trunk[1], gate_y + 0.08)
+        leaf.via("Metal1", "Metal2", trunk[0], gate_y - 0.1, trunk[1], gate_y + 0.1)
+    rail_ys = [gate_y for _, gate_y in vg_rails]
+    leaf.rect("Metal2", trunk[0], min(rail_ys) - 0.3, trunk[1], max(rail_ys) + 0.3)
+
+    # Cdec right of the ring, its plate reached over the ring on Metal2
+    cdec_x = ring_right + 3.2
+    vg_y = (min(rail_ys) + max(rail_ys)) / 2
+    vg_via_x = ring_right + 1.5
+    half = _pa_cascode_plate_via(leaf, "Metal2", vg_via_x, vg_y)
+    leaf.label("vg", "Metal2", trunk[0], vg_y - 0.5, vg_via_x, vg_y + 0.5)
+    leaf.rect("TopMetal1", vg_via_x, vg_y - half, cdec_x + PLATE_REACH, vg_y + half)
+    leaf.place(leaf.pcell("cmim", w=f"{CDEC_SIDE:g}u", l=f"{CDEC_SIDE:g}u"), cdec_x, vss_bus[0])
+    leaf.rect("Metal5", ring_right - 0.8, vss_bus[0] + 0.3, cdec_x, vss_bus[1] - 0.3)
+    leaf.rect("Metal4", ring_right - 0.8, vss_bus[0] + 0.3, ring_right, vss_bus[1] - 0.3)
+    _pa_cascode_vias(leaf, ["Via3", "Via4"], ring_right - 0.8, vss_bus[0] + 0.3, ring_right, vss_bus[1] - 0.3)
+
+    # M_O1 gate out to the left on Metal2, past the bias resistor's lower end to Cc's lower plate
+    g1_via = (-0.9, -0.4)
+    leaf.rect("Metal1", g1_via[0], g1_y - 0.08, 0.5, g1_y + 0.08)
+    leaf.via("Metal1", "Metal2", g1_via[0], g1_y - 0.1, g1_via[1], g1_y + 0.1)
+    rb_x = ring_left - 1.4
+    rb_y = g1_y + 0.28
+    leaf.place(leaf.pcell("rppd", w=f"{RB_W:g}u", l=f"{RB_L:g}u", b="0"), rb_x, rb_y)
+    leaf.via("Metal1", "Metal2", rb_x + 0.05, g1_y - 0.1, rb_x + RB_W - 0.05, g1_y + 0.1)
+    vb_x, vb_y = rb_x + RB_W / 2, rb_y + RB_L + 0.28
+    vb_half = _pa_cascode_plate_via(leaf, "Metal1", vb_x, vb_y)
+    cc_x = vb_x - vb_half - CAP_GAP - CC_SIDE
+    g1_stack = cc_x + CC_SIDE + 1.0
+    leaf.rect("Metal2", g1_stack - 0.35, g1_y - 0.25, g1_via[1], g1_y + 0.25)
+    leaf.via("Metal2", "Metal5", g1_stack - 0.35, g1_y - 0.35, g1_stack + 0.35, g1_y + 0.35)
+    leaf.rect("Metal5", cc_x + CC_SIDE, g1_y - 0.5, g1_stack + 0.35, g1_y + 0.5)
+
+    # Cc, its upper plate brought down to drv on the left
+    leaf.place(leaf.pcell("cmim", w=f"{CC_SIDE:g}u", l=f"{CC_SIDE:g}u"), cc_x, vss_bus[0])
+    drv_x, drv_y = cc_x - PLATE_MARGIN - 0.21 - 0.83, vss_bus[0] + CC_SIDE / 2
+    drv_half = _pa_cascode_plate_via(leaf, "Metal2", drv_x, drv_y)
+    leaf.rect("TopMetal1", drv_x, drv_y - drv_half, cc_x + PLATE_REACH, drv_y + drv_half)
+    leaf.label("drv", "Metal2", drv_x - 0.5, drv_y - 0.5, drv_x + 0.5, drv_y + 0.5)
+
+    # Cn and Cvb above the stack
+    caps_y = ring_top + 0.9
+    cn_x = length - CN_SIDE
+    cvb_x = cn_x - CAP_GAP - CVB_SIDE
+    leaf.place(leaf.pcell("cmim", w=f"{CN_SIDE:g}u", l=f"{CN_SIDE:g}u"), cn_x, caps_y)
+    leaf.place(leaf.pcell("cmim", w=f"{CVB_SIDE:g}u", l=f"{CVB_SIDE:g}u"), cvb_x, caps_y)
+
+    # Cn's lower plate on s2, a Metal5 riser from the top s2 bus
+    riser = strap_x[STRAPS - 2]
+    low, high = s2_buses[-1]
+    leaf.rect("Metal4", riser - STRAP / 2, low, riser + STRAP / 2, high)
+    _pa_cascode_vias(leaf, ["Via3", "Via4"], riser - STRAP / 2, low, riser + STRAP / 2, high)
+    leaf.rect("Metal5", riser - STRAP / 2, low, riser + STRAP / 2, caps_y)
+
+    # Cn's upper plate on d
+    d_x = strap_x[STRAPS - 3]
+    d_half = _pa_cascode_plate_via(leaf, "Metal4", d_x, middle(top_bus))
+    leaf.rect("TopMetal1", d_x - d_half, middle(top_bus), d_x + d_half, caps_y + PLATE_REACH)
+
+    # Cvb between vb and the ring
+    leaf.rect("TopMetal1", vb_x, vb_y - vb_half, cvb_x + PLATE_REACH, vb_y + vb_half)
+    leaf.label("vb", "Metal2", vb_x - 0.5, vb_y - 0.5, vb_x + 0.5, vb_y + 0.5)
+    tab_x = cvb_x + CVB_SIDE / 2
+    leaf.via("Metal1", "Metal5", tab_x - 0.35, ring_top - 0.8, tab_x + 0.35, ring_top - 0.2)
+    leaf.rect("Metal5", tab_x - 0.5, ring_top - 0.85, tab_x + 0.5, caps_y)
 
 
 DRAWERS = {"env_dac": draw_env_dac, "fb_pair": draw_fb_pair, "lvl_shift": draw_lvl_shift,
