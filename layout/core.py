@@ -251,8 +251,129 @@ def draw_fb_pair(leaf):
     leaf.rect("Metal1", replica_left, bottom + inner, replica_right, replica_y + replica_source[1])
 
 
+# Sizes of lvl_shift
+LVL_M3_WIDTH = 1200
+LVL_M3_LENGTH = "0.2u"
+LVL_M3_FINGERS = 240
+LVL_M3_ROWS = 4
+LVL_M4_WIDTH = 224
+LVL_M4_LENGTH = "0.5u"
+LVL_M4_FINGERS = 28
+LVL_M4_PARTS = 2
+LVL_CAP = {"w": "45u", "l": "45u"}
+
+# Gaps and widths of lvl_shift (um)
+LVL_ROW_GAP = 3.1
+LVL_WELL_GAP = 3.0
+LVL_TAP = 1.0
+LVL_PTAP = 0.78
+
+
+def _lvl_via1(leaf, x1, y1, x2, y2):
+    """Metal1 to Metal2 via array inside the box.
+
+    Leaf.via counts Via1 on a 0.36 um pitch while the kit's via_stack puts them 0.41 um apart, so its long
+    arrays overrun their box. We count on the real pitch here instead."""
+    columns = max(1, int((abs(x2 - x1) - 0.29) / 0.41) + 1)
+    rows = max(1, int((abs(y2 - y1) - 0.29) / 0.41) + 1)
+    cell = leaf.pcell("via_stack", b_layer="Metal1", t_layer="Metal2", vn_columns=columns, vn_rows=rows,
+                      vt1_columns=1, vt1_rows=1, vt2_columns=1, vt2_rows=1)
+    center = cell.bbox().center()
+    leaf.place(cell, (x1 + x2) / 2 - center.x / 1000, (y1 + y2) / 2 - center.y / 1000)
+
+
+def _lvl_row(leaf, cell, x, y):
+    """Finger row of a PMOS: even strips down to a bus, odd strips up to a Metal2 plate, gates to a bus on top.
+
+    Gives the spans of the down bus, the plate and the gate bus as (bottom, top)."""
+    width, height = _fb_size(leaf, cell)
+    strips = _fb_spans(leaf, cell, "Metal1")
+    gates = _fb_spans(leaf, cell, "GatPoly")
+    leaf.place(cell, x, y)
+
+    # Gates
+    leaf.rect("GatPoly", x + gates[0][0], y + height + 0.1, x + gates[-1][1], y + height + 0.6)
+    leaf.via("GatPoly", "Metal1", x + gates[0][0], y + height + 0.2, x + gates[-1][1], y + height + 0.5)
+
+    # Strips
+    for index, (left, right) in enumerate(strips):
+        if index % 2 == 0:
+            leaf.rect("Metal1", x + left, y - 0.3, x + right, y)
+        else:
+            center = x + (left + right) / 2
+            _lvl_via1(leaf, center - 0.1, y + 0.1, center + 0.1, y + height - 0.1)
+    leaf.rect("Metal2", x, y, x + width, y + height)
+    return (y - 0.7, y - 0.3), (y, y + height), (y + height + 0.25, y + height + 0.55)
+
+
 def draw_lvl_shift(leaf):
-    raise NotImplementedError("lvl_shift is not drawn yet")
+    m3 = leaf.pcell("pmos", w=f"{LVL_M3_WIDTH / LVL_M3_ROWS:g}u", l=LVL_M3_LENGTH,
+                    ng=str(LVL_M3_FINGERS // LVL_M3_ROWS))
+    m4 = leaf.pcell("pmos", w=f"{LVL_M4_WIDTH / LVL_M4_PARTS:g}u", l=LVL_M4_LENGTH,
+                    ng=str(LVL_M4_FINGERS // LVL_M4_PARTS))
+    m3_width, m3_height = _fb_size(leaf, m3)
+    m4_width, m4_height = _fb_size(leaf, m4)
+    source_left, source_right = -2.0, -0.5
+    gate_left, gate_right = m3_width + 0.5, m3_width + 1.0
+    tap_x = m3_width + 2.6
+
+    # M3 rows: source and well on vg_force, drain on vss, gate on x
+    pitch = m3_height + LVL_ROW_GAP
+    rows = [_lvl_row(leaf, m3, 0, row * pitch) for row in range(LVL_M3_ROWS)]
+    for down, plate, gate in rows:
+        tie_y = down[0] - 0.3 - LVL_TAP
+        leaf.place(leaf.pcell("ntap1", w=f"{m3_width:.2f}u", l=f"{LVL_TAP:g}u"), 0, tie_y)
+        leaf.rect("Metal1", source_left, tie_y + 0.2, m3_width, down[1])
+        leaf.rect("Metal1", 0.2, gate[0], gate_right, gate[1])
+        leaf.rect("Metal2", 0, plate[0], tap_x + LVL_PTAP, plate[1])
+    m3_bottom = rows[0][0][0] - 0.3 - LVL_TAP
+    m3_top = rows[-1][2][1]
+    leaf.rect("NWell", -0.31, m3_bottom - 0.3, m3_width + 0.31, m3_top)
+
+    # M4 parts side by side under M3, in a well on vdd
+    m4_y = m3_bottom - 0.3 - LVL_WELL_GAP - 0.31 - m4_height
+    m4_step = m4_width + 0.9
+    parts = [_lvl_row(leaf, m4, part * m4_step, m4_y) for part in range(LVL_M4_PARTS)]
+    m4_right = (LVL_M4_PARTS - 1) * m4_step + m4_width
+    down, plate, gate = parts[0]
+    leaf.rect("Metal2", source_left, plate[0], m4_right, plate[1])
+    leaf.label("vbp4", "Metal1", 0.2, gate[0], m4_right, gate[1])
+    bottom = down[0] - 0.3 - LVL_TAP
+    leaf.place(leaf.pcell("ntap1", w=f"{m4_right:.2f}u", l=f"{LVL_TAP:g}u"), 0, bottom)
+    leaf.label("vdd", "Metal1", 0, bottom + 0.2, m4_right, down[1])
+    leaf.rect("NWell", -0.31, bottom - 0.3, m4_right + 0.31, m4_y + m4_height + 0.31)
+
+    # vg_force: M3's sources and well down to M4's drain plate
+    leaf.label("vg_force", "Metal1", source_left, plate[0], source_right, m3_top)
+    _lvl_via1(leaf, source_left + 0.2, plate[0] + 0.2, source_right - 0.2, plate[1] - 0.2)
+
+    # Gate spine of M3 for x, lifted to TopMetal1 above the rows
+    stack_x = (gate_left + gate_right) / 2
+    stack_y = m3_top + 1.5
+    leaf.label("x", "Metal1", gate_left, rows[0][2][0], gate_right, stack_y + 0.4)
+    stack = leaf.pcell("via_stack", b_layer="Metal1", t_layer="TopMetal1", vn_columns=1, vn_rows=1,
+                       vt1_columns=1, vt1_rows=1, vt2_columns=1, vt2_rows=1)
+    leaf.place(stack, stack_x, stack_y)
+    for layer in ("Metal2", "Metal3", "Metal4"):
+        leaf.rect(layer, stack_x - 0.3, stack_y - 0.3, stack_x + 0.3, stack_y + 0.3)
+
+    # Substrate ties under the vss spine on the right
+    top = stack_y + 1.0
+    leaf.place(leaf.pcell("ptap1", w=f"{LVL_PTAP:g}u", l=f"{top - bottom:.2f}u"), tap_x, bottom)
+    leaf.rect("Metal1", tap_x + 0.14, bottom + 0.14, tap_x + LVL_PTAP - 0.14, top - 0.14)
+    _lvl_via1(leaf, tap_x + 0.14, bottom + 0.2, tap_x + LVL_PTAP - 0.14, top - 0.2)
+    leaf.label("vss", "Metal2", tap_x + 0.14, bottom + 0.14, tap_x + LVL_PTAP - 0.14, top - 0.14)
+
+    # Compensation capacitor: top plate on x, bottom plate to the vss spine
+    cap = leaf.pcell("cmim", **LVL_CAP)
+    cap_box = cap.bbox()
+    cap_x = tap_x + LVL_PTAP + 1.0 - cap_box.left / 1000
+    cap_y = top - cap_box.top / 1000
+    leaf.place(cap, cap_x, cap_y)
+    leaf.rect("TopMetal1", stack_x - 0.82, stack_y - 0.82, cap_x + 2.0, stack_y + 0.82)
+    tab_y = (bottom + top) / 2
+    leaf.rect("Metal5", tap_x, tab_y - 1.0, cap_x, tab_y + 1.0)
+    leaf.via("Metal2", "Metal5", tap_x + 0.05, tab_y - 0.9, tap_x + LVL_PTAP - 0.05, tab_y + 0.9)
 
 
 def draw_pa_cascode(leaf):
