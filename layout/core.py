@@ -67,7 +67,8 @@ class Leaf:
     def via(self, bottom, top, x1, y1, x2, y2):
         """Via stack between two layers filling the box, drawn by the kit's via_stack PCell."""
         width, height = abs(x2 - x1), abs(y2 - y1)
-        pitch = {"Metal1": 0.36, "Activ": 0.34, "GatPoly": 0.34}.get(bottom, 0.41)
+        # cut plus space of the lowest cut layer: Cont, Via1 to Via4, TopVia1
+        pitch = {"Activ": 0.34, "GatPoly": 0.34, "Metal5": 0.84}.get(bottom, 0.41)
         columns = max(1, int((width - 0.1) / pitch) + 1)
         rows = max(1, int((height - 0.1) / pitch) + 1)
         cell = self.pcell("via_stack", b_layer=bottom, t_layer=top, vn_columns=columns, vn_rows=rows,
