@@ -1,6 +1,4 @@
 * codes: each envelope code its own transient from its operating point
-.include ip/polar_pa.spice
-.include ip/env_bias.spice
 .param vrf=0.4 fc=2.44g ib=17u code=15
 .param bit0='code - 2*floor(code/2)'
 .param bit1='floor(code/2) - 2*floor(code/4)'
@@ -22,7 +20,19 @@ vd3 c3 0 {vdd*bit3}
 rd3 c3 d3 50
 rload rfout 0 50
 
-xdut vdd 0 rfin rfout ibias d0 d1 d2 d3 polar_pa
+* The stage as polar_pa and env_bias wire it, with 0 V probes at the sense
+* pair's x and ret pins, because extraction renames the devices inside
+xpre rfin in in drv vdd 0 preamp
+xpa drv vb vg d 0 pa_cascode
+xout d rfout vdd 0 out_match
+xcwg vg 0 cparasitic c=20f
+xcwd d 0 cparasitic c=20f
+xdac vdd 0 ibias d0 d1 d2 d3 x ret vb vbp4 env_dac
+vprobex x xsense 0
+vprober ret rsense 0
+xfb xsense vg rsense vdd 0 fb_pair
+xshift x vg vbp4 vdd 0 lvl_shift
+xcwx x 0 cparasitic c=30f
 
 .control
 set wr_singlescale
@@ -37,16 +47,14 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 rusage time
 
-* M N at code 15 from the operating point: the feedback share of the DAC reference,
-* scaled by the share of I_1 that the switched units carry
+* M N at code 15 from the operating point: each unit carries 4/5 I_B plus M I_1,
+* where M I_1 is M2's current after the k = 4 return mirror
 alterparam code = 15
 reset
 op
-let ifb = @n.xdut.xbias.xdac.xnretout.nsg13_lv_nmos[ids]
-let iref = @n.xdut.xbias.xdac.xpref.nsg13_lv_pmos[ids]
-let ika = @n.xdut.xbias.xdac.xka.nsg13_lv_pmos[ids]
-let i1 = 9*@n.xdut.xbias.xfb.xm1_1.nsg13_lv_nmos[ids]
-let mn = ifb/iref*(1 - ika/i1)
+let i1 = i(vprobex)
+let i2 = i(vprober)
+let mn = 15*i2/(4*i1)
 let i1_ua = i1*1e6
 echo "mn_15 = $&mn"
 echo "i1_15_ua = $&i1_ua"

@@ -1,4 +1,4 @@
-* envbw: envelope path, AC from the reference current to the cascode gate at each code
+* envbw: envelope path, AC current at x to the cascode gate at each code
 .include ip/polar_pa.spice
 .include ip/env_bias.spice
 .param ib=17u code=15
@@ -10,7 +10,7 @@
 vdd vdd 0 {vdd}
 vrf src 0 dc 0
 rsrc src rfin 50
-iib 0 ibs dc {ib} ac 1
+iib 0 ibs dc {ib}
 rib ibs ibias 50
 vd0 c0 0 {vdd*bit0}
 rd0 c0 d0 50
@@ -23,6 +23,9 @@ rd3 c3 d3 50
 rload rfout 0 50
 
 xdut vdd 0 rfin rfout ibias d0 d1 d2 d3 polar_pa
+
+* A code's current enters at x, so the test current does too; I_B stays at DC
+iinject 0 xdut.xbias.x dc 0 ac 1
 
 
 .control

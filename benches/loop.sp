@@ -33,25 +33,65 @@ ils 0 vgf dc 0 ac 0
 vpre fb in dc 0 ac 0
 ipre 0 fb dc 0 ac 0
 
+* Replicas for the saturation margins: kit devices whose terminals copy the
+* voltages of M1, M2, M3, M4 and two DAC units. Extraction renames the devices
+* inside the leaves, so their own operating points cannot be read.
+ecx cx 0 xbias.x 0 1
+ecg cg 0 vgs 0 1
+ecs1 cs1 0 xbias.xfb.s1 0 1
+ecr2 cr2 0 xbias.xfb.r2 0 1
+ecf cf 0 vgf 0 1
+ecb cb 0 xbias.vbp4 0 1
+ecp cp 0 xbias.xdac.pref 0 1
+ecu1 cu1 0 xbias.xdac.s1 0 1
+ecu8 cu8 0 xbias.xdac.s8 0 1
+xrm1 cx cg cs1 0 sg13_lv_nmos w=0.5u l=0.13u
+xrm2 cr2 cg cs1 0 sg13_lv_nmos w=0.5u l=0.13u
+xrm3 0 cx cf cf sg13_lv_pmos w=1200u l=0.2u ng=240
+xrm4 cf cb vdd vdd sg13_lv_pmos w=224u l=0.5u ng=28
+xru1 cu1 cp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+xru8 cu8 cp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+
 .control
 set wr_singlescale
 set wr_vecnames
+* lowest margins over the codes, kept as variables because destroy clears vectors
+set m1min = 1e6
+set m2min = 1e6
+set m4min = 1e6
+set mirrormin = 1e6
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code = $code
   reset
 
   * saturation margins and the follower's overdrive at this code
   op
-  let m1 = (@n.xbias.xfb.xm1_1.nsg13_lv_nmos[vds] - @n.xbias.xfb.xm1_1.nsg13_lv_nmos[vdss])*1e3
-  let m4 = (@n.xbias.xshift.xm4.nsg13_lv_pmos[vds] - @n.xbias.xshift.xm4.nsg13_lv_pmos[vdss])*1e3
-  let m3 = (@n.xbias.xshift.xm3.nsg13_lv_pmos[vgs] - @n.xbias.xshift.xm3.nsg13_lv_pmos[vth])*1e3
-  let unit1 = @n.xbias.xdac.xu1.nsg13_lv_pmos[vds] - @n.xbias.xdac.xu1.nsg13_lv_pmos[vdss]
-  let unit8 = @n.xbias.xdac.xu8.nsg13_lv_pmos[vds] - @n.xbias.xdac.xu8.nsg13_lv_pmos[vdss]
+  let m1 = (@n.xrm1.nsg13_lv_nmos[vds] - @n.xrm1.nsg13_lv_nmos[vdss])*1e3
+  let m2 = (@n.xrm2.nsg13_lv_nmos[vds] - @n.xrm2.nsg13_lv_nmos[vdss])*1e3
+  let m2offset = (v(xbias.xfb.r2) - v(xbias.x))*1e3
+  let m4 = (@n.xrm4.nsg13_lv_pmos[vds] - @n.xrm4.nsg13_lv_pmos[vdss])*1e3
+  let m3 = (@n.xrm3.nsg13_lv_pmos[vgs] - @n.xrm3.nsg13_lv_pmos[vth])*1e3
+  let unit1 = @n.xru1.nsg13_lv_pmos[vds] - @n.xru1.nsg13_lv_pmos[vdss]
+  let unit8 = @n.xru8.nsg13_lv_pmos[vds] - @n.xru8.nsg13_lv_pmos[vdss]
   let mirror = min(unit1, unit8)*1e3
   echo "m1_margin_mv_$code = $&m1"
+  echo "m2_margin_mv_$code = $&m2"
+  echo "m2_offset_mv_$code = $&m2offset"
   echo "m4_margin_mv_$code = $&m4"
   echo "m3_overdrive_mv_$code = $&m3"
   echo "mirror_margin_mv_$code = $&mirror"
+  if m1 < $m1min
+    set m1min = "$&m1"
+  end
+  if m2 < $m2min
+    set m2min = "$&m2"
+  end
+  if m4 < $m4min
+    set m4min = "$&m4"
+  end
+  if mirror < $mirrormin
+    set mirrormin = "$&mirror"
+  end
   destroy all
 
   alter @vls[acmag] = 1
@@ -81,6 +121,10 @@ set current = $curplot
 let tian = 2*({$voltage}.i(vpre)*{$current}.v(fb) - {$voltage}.v(fb)*{$current}.i(vpre)) + {$voltage}.v(fb) + {$current}.i(vpre)
 let loopgain = -1/(1 - 1/tian)
 wrdata pre.txt loopgain
+echo "m1_margin_min_mv = $m1min"
+echo "m2_margin_min_mv = $m2min"
+echo "m4_margin_min_mv = $m4min"
+echo "mirror_margin_min_mv = $mirrormin"
 rusage time
 .endc
 .end

@@ -20,15 +20,23 @@ rload rfout 0 50
 
 xdut vdd 0 rfin rfout ibias d0 d1 d2 d3 polar_pa
 
+* M_O2's channel current, from a kit device of its size whose terminals copy
+* M_O2's voltages. Extraction renames the devices, and a port current would
+* carry the neutralization and junction capacitance too.
+eprobed probed 0 xdut.d 0 1
+eprobeg probeg 0 xdut.vg 0 1
+eprobes probes 0 xdut.xpa.s2 0 1
+xprobe probed probeg probes 0 sg13_lv_nmos w=118.5u l=0.13u ng=237
+
 .control
 set wr_singlescale
 set wr_vecnames
-save v(rfout) i(vdd) v(xdut.d) v(xdut.vg) v(xdut.xpa.g1) v(xdut.xpa.s2) l.xdut.xout.l1#branch @n.xdut.xpa.xmo2.nsg13_lv_nmos[ids]
+save v(rfout) i(vdd) v(xdut.d) v(xdut.vg) v(xdut.xpa.g1) v(xdut.xpa.s2) l.xdut.xout.l1#branch @n.xprobe.nsg13_lv_nmos[ids]
 tran 10p 20n
 rusage time
 wrdata pout.txt v(rfout) i(vdd)
-* The device probe needs the schematic names of pa_cascode
-wrdata drain.txt v(xdut.d) @n.xdut.xpa.xmo2.nsg13_lv_nmos[ids]
+let id_mo2 = @n.xprobe.nsg13_lv_nmos[ids]
+wrdata drain.txt v(xdut.d) id_mo2
 
 * coil loss
 let coil_power = l.xdut.xout.l1#branch^2 * @r.xdut.xout.r1[resistance]
