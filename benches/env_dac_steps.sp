@@ -25,18 +25,15 @@ cvbp4 vbp4 0 50f
 
 xdut vdd 0 ibias d0 d1 d2 d3 x ret vb vbp4 env_dac
 
-* Direct Newton can land on the bias loop's zero-current solution (ibias near 6 V,
-* no DAC current), so the op skips it and ramps the sources up, as a power-up would.
-* At ss_cold source stepping gives up and ngspice's transient op finishes the job.
-.option noopiter gminsteps=0
-
 .control
 let ix = vector(16)
+let ibias_v = vector(16)
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code = $code
   reset
   op
   let const.ix[$code] = i(vx)
+  let const.ibias_v[$code] = v(ibias)
   let ix_ua = i(vx)*1e6
   echo "i_x_ua_$code = $&ix_ua"
   destroy all
@@ -45,6 +42,10 @@ setplot const
 
 let fs_ua = ix[15]*1e6
 echo "fs_ua = $&fs_ua"
+let ibias_min_v = vecmin(ibias_v)
+let ibias_max_v = vecmax(ibias_v)
+echo "ibias_min_v = $&ibias_min_v"
+echo "ibias_max_v = $&ibias_max_v"
 
 * steps between adjacent codes against their mean
 let step = ix[1,15] - ix[0,14]

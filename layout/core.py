@@ -173,14 +173,13 @@ def draw_env_dac(leaf):
     INV_WP, INV_WN, INV_L = 1, 0.5, 0.13
     MIRROR_W, MIRROR_L = 1, 2
     CASCODE_L, CASCODE_FINGER = 0.5, 1
-    CASCODES = [(5, "ain", "ibias"), (4, "aref", "pref"), (5, "abias", "vbp4"), (1, "aret", "nret"),
+    CASCODES = [(5, "ain", "ibn"), (4, "aref", "pref"), (5, "abias", "vbp4"), (1, "aret", "nret"),
                 (1, "aretout", "pref")]
     RET_W, RET_L, RET_NG = 16, 2, 2
     PBIAS_W, PBIAS_L, PBIAS_NG = 48, 0.5, 6
-    PCN_W, PCN_L = 4, 0.5
     PBVB_W, PBVB_L, PBVB_NG = 8, 0.5, 2
-    NCN_W, NCN_L = 0.5, 8
     NVB_W, NVB_L, NVB_NG = 5, 0.13, 5
+    RCN_W, RCN_L = 0.5, 23.1
 
     # pitches in um
     DAC_PITCH = 3.6
@@ -195,22 +194,20 @@ def draw_env_dac(leaf):
                  "d0", "d3", "d2", "d3", "d1", "d3", "d2", "d3", "dum", "end"]
     # NMOS mirror row: a input, r DAC reference, b M4 reference, t return, o return output, z shorted dummy
     MIRROR_ORDER = "zbarbaratobrabrabz"
-    MIRROR_NETS = {"a": ("ibias", "ain"), "r": ("ibias", "aref"), "b": ("ibias", "abias"),
+    MIRROR_NETS = {"a": ("ibn", "ain"), "r": ("ibn", "aref"), "b": ("ibn", "abias"),
                    "t": ("nret", "aret"), "o": ("nret", "aretout")}
     RET_DRAINS = ["ret", "ret", "nret", "ret", "ret"]
     DAC_TRACKS = ["x", "vss", "d0n", "d0p", "d1n", "d1p", "d2n", "d2p", "d3n", "d3p"]
-    PMOS_TRACKS = ["ret", "vbp4", "nret", "vcn", "vb"]
-    NMOS_TRACKS = ["vbp4", "pref", "vb", "vcn", "nret", "ibias", "ain", "aref", "abias", "aret", "aretout"]
-    LEFT_LANES = ["vss", "pref", "vbp4", "nret", "vcn", "vb"]
+    PMOS_TRACKS = ["ret", "vbp4", "nret", "vb"]
+    NMOS_TRACKS = ["ibias", "ibn", "vbp4", "pref", "vb", "nret", "ain", "aref", "abias", "aret", "aretout"]
+    LEFT_LANES = ["vss", "pref", "vbp4", "nret", "vb"]
 
     unit_shape = _env_dac_shape(leaf, "pmos", UNIT_W, UNIT_L, UNIT_NG)
     steer_shape = _env_dac_shape(leaf, "pmos", 2 * STEER_W, STEER_L, 2)
     ret_shape = _env_dac_shape(leaf, "pmos", RET_W, RET_L, RET_NG)
     pbias_shape = _env_dac_shape(leaf, "pmos", PBIAS_W, PBIAS_L, PBIAS_NG)
-    pcn_shape = _env_dac_shape(leaf, "pmos", PCN_W, PCN_L)
     pbvb_shape = _env_dac_shape(leaf, "pmos", PBVB_W, PBVB_L, PBVB_NG)
     mirror_shape = _env_dac_shape(leaf, "nmos", MIRROR_W, MIRROR_L)
-    ncn_shape = _env_dac_shape(leaf, "nmos", NCN_W, NCN_L)
     nvb_shape = _env_dac_shape(leaf, "nmos", NVB_W, NVB_L, NVB_NG)
     invp_shape = _env_dac_shape(leaf, "pmos", INV_WP, INV_L)
     invn_shape = _env_dac_shape(leaf, "nmos", INV_WN, INV_L)
@@ -226,7 +223,8 @@ def draw_env_dac(leaf):
     vdd_y = -1.25
     pmos_bottom = vdd_y - 1.75 - max(ret_shape.height, pbias_shape.height)
     pmos_track = {net: pmos_bottom - 1.2 - TRACK_PITCH * index for index, net in enumerate(PMOS_TRACKS)}
-    nmos_track = {net: min(pmos_track.values()) - 1.0 - TRACK_PITCH * index for index, net in enumerate(NMOS_TRACKS)}
+    resistor_y = min(pmos_track.values()) - 1.2
+    nmos_track = {net: resistor_y - 1.2 - TRACK_PITCH * index for index, net in enumerate(NMOS_TRACKS)}
     nmos_top = min(nmos_track.values()) - 1.2
     vss_y = nmos_top - mirror_shape.height - 0.7
 
@@ -305,7 +303,7 @@ def draw_env_dac(leaf):
     _env_dac_track(leaf, vdd_line, inverter_left, vdd_lane + 0.15)
     leaf.rect("NWell", inverter_left - 0.8, inverter_bottom + 1.3, inverter_right + 1.6, inverter_bottom + 3.1)
 
-    # NMOS row: mirror units between dummies, then cascodes and diodes
+    # NMOS row: mirror units between dummies, then cascodes and the vb diode
     nmos_row = []
     x = 0.0
     for letter in MIRROR_ORDER:
@@ -317,17 +315,15 @@ def draw_env_dac(leaf):
         shape = _env_dac_shape(leaf, "nmos", width, CASCODE_L, round(width / CASCODE_FINGER))
         cascodes.append((source, drain, _env_dac_mos(leaf, shape, x, nmos_top - shape.height)))
         x += shape.width + GAP
-    ncn = _env_dac_mos(leaf, ncn_shape, x, nmos_top - ncn_shape.height)
-    nvb = _env_dac_mos(leaf, nvb_shape, ncn.right + GAP, nmos_top - nvb_shape.height)
+    nvb = _env_dac_mos(leaf, nvb_shape, x, nmos_top - nvb_shape.height)
 
-    # PMOS bias row: return mirror units, then the vbp4 diode and its mirrors above their loads
+    # PMOS bias row: return mirror units, the vbp4 diode, then the vb source above its load
     pmos_row = []
     x = 0.0
     for drain in RET_DRAINS:
         pmos_row.append((drain, "ret", _env_dac_mos(leaf, ret_shape, x, pmos_bottom)))
         x += ret_shape.width + GAP
     pmos_row.append(("vbp4", "vbp4", _env_dac_mos(leaf, pbias_shape, cascodes[0][2].left, pmos_bottom)))
-    pmos_row.append(("vcn", "vbp4", _env_dac_mos(leaf, pcn_shape, ncn.left, pmos_bottom)))
     pmos_row.append(("vb", "vbp4", _env_dac_mos(leaf, pbvb_shape, nvb.left, pmos_bottom)))
     for drain, gate, mos in pmos_row:
         for index, strip in enumerate(mos.strips):
@@ -357,18 +353,28 @@ def draw_env_dac(leaf):
         _env_dac_drop(leaf, drain, mos.top, nmos_track[drain_net])
         _env_dac_drop(leaf, pad_x, pad_y, nmos_track[gate_net])
 
-    # cascodes, the vcn diode and the vb diode
+    # ibias to ibn resistor, straight, in the free band above the NMOS tracks
+    resistor = leaf.pcell("rppd", w=f"{RCN_W:g}u", l=f"{RCN_L:g}u", b="0")
+    turn = db.Trans(3, False, 0, 0)
+    heads = sorted(polygon.bbox().transformed(turn).center()
+                   for polygon in db.Region(resistor.begin_shapes_rec(leaf.layer("Metal1"))).each())
+    free_columns = [(mos.strips[1] + sum(after.gates[0]) / 2) / 2
+                    for (_, mos), (_, after) in zip(nmos_row, nmos_row[1:])]
+    ibias_x = free_columns[0]
+    leaf.place(resistor, ibias_x - heads[0].x / 1000, resistor_y - heads[0].y / 1000, rotation=270)
+    ibn_head = ibias_x + (heads[1].x - heads[0].x) / 1000
+    ibn_x = min(column for column in free_columns if column > ibn_head + 0.5)
+    leaf.rect("Metal1", ibn_head, resistor_y - 0.15, ibn_x + 0.08, resistor_y + 0.15)
+    _env_dac_drop(leaf, ibias_x, resistor_y, nmos_track["ibias"])
+    _env_dac_drop(leaf, ibn_x, resistor_y, nmos_track["ibn"])
+
+    # cascodes and the vb diode
     for source, drain, mos in cascodes:
         for index, strip in enumerate(mos.strips):
             _env_dac_drop(leaf, strip, mos.top, nmos_track[drain if index % 2 else source])
         pad_x = sum(mos.gates[0]) / 2
-        _env_dac_drop(leaf, pad_x, _env_dac_gate(leaf, mos, "top"), nmos_track["vcn"])
+        _env_dac_drop(leaf, pad_x, _env_dac_gate(leaf, mos, "top"), nmos_track["ibias"])
         leaf.place(ptap, mos.left, vss_y - 0.9)
-    _env_dac_wire(leaf, ncn.strips[0], vss_y, ncn.bottom)
-    _env_dac_drop(leaf, ncn.strips[1], ncn.top, nmos_track["vcn"])
-    pad_x = sum(ncn.gates[0]) / 2
-    _env_dac_drop(leaf, pad_x, _env_dac_gate(leaf, ncn, "top"), nmos_track["vcn"])
-    leaf.place(ptap, pad_x - 0.5, vss_y - 0.9)
     for index, strip in enumerate(nvb.strips):
         if index % 2:
             _env_dac_drop(leaf, strip, nvb.top, nmos_track["vb"])
