@@ -34,8 +34,10 @@ vpre fb in dc 0 ac 0
 ipre 0 fb dc 0 ac 0
 
 * Replicas for the saturation margins: kit devices whose terminals copy the
-* voltages of M1, M2, M3, M4 and two DAC units. Extraction renames the devices
-* inside the leaves, so their own operating points cannot be read.
+* voltages of M1, M2, M3, M4 and the d0 unit. Extraction renames the devices
+* inside the leaves, so their own operating points cannot be read. Every
+* switched unit carries one unit current through the same switch, so the d0
+* unit stands for all of them (the other units' drains have no unique names).
 ecx cx 0 xbias.x 0 1
 ecg cg 0 vgs 0 1
 ecs1 cs1 0 xbias.xfb.s1 0 1
@@ -44,13 +46,11 @@ ecf cf 0 vgf 0 1
 ecb cb 0 xbias.vbp4 0 1
 ecp cp 0 xbias.xdac.pref 0 1
 ecu1 cu1 0 xbias.xdac.s1 0 1
-ecu8 cu8 0 xbias.xdac.s8 0 1
 xrm1 cx cg cs1 0 sg13_lv_nmos w=0.5u l=0.13u
 xrm2 cr2 cg cs1 0 sg13_lv_nmos w=0.5u l=0.13u
 xrm3 0 cx cf cf sg13_lv_pmos w=1200u l=0.2u ng=240
 xrm4 cf cb vdd vdd sg13_lv_pmos w=224u l=0.5u ng=28
 xru1 cu1 cp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-xru8 cu8 cp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 
 .control
 set wr_singlescale
@@ -71,9 +71,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let m2offset = (v(xbias.xfb.r2) - v(xbias.x))*1e3
   let m4 = (@n.xrm4.nsg13_lv_pmos[vds] - @n.xrm4.nsg13_lv_pmos[vdss])*1e3
   let m3 = (@n.xrm3.nsg13_lv_pmos[vgs] - @n.xrm3.nsg13_lv_pmos[vth])*1e3
-  let unit1 = @n.xru1.nsg13_lv_pmos[vds] - @n.xru1.nsg13_lv_pmos[vdss]
-  let unit8 = @n.xru8.nsg13_lv_pmos[vds] - @n.xru8.nsg13_lv_pmos[vdss]
-  let mirror = min(unit1, unit8)*1e3
+  let mirror = (@n.xru1.nsg13_lv_pmos[vds] - @n.xru1.nsg13_lv_pmos[vdss])*1e3
   echo "m1_margin_mv_$code = $&m1"
   echo "m2_margin_mv_$code = $&m2"
   echo "m2_offset_mv_$code = $&m2offset"
