@@ -41,7 +41,7 @@ save v(rfout)
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code = $code
   reset
-  tran 10p 12n
+  tran 10p 16n
   wrdata code_{$code}.txt v(rfout)
   destroy all
 end
