@@ -1,10 +1,12 @@
 Design review of polar_pa
 =========================
 
-The plan was reviewed before any design work by reading and hand calculation only. Each finding
-below is kept with its failing case, its severity, the fix that went into the circuit, and the
-bench or run that covers it. "Covered now" means the bench exists and runs in CI at all five
-corners on the schematic; "waits" names the part that is not built yet.
+The plan was reviewed before any design work by reading and hand calculation only, and the first
+working stage was reviewed again by rerunning its benches and a clean-clone run of CI. Each finding
+below is kept with its failing case, its severity, the fix that went into the circuit or the bench,
+and the bench or run that covers it. "CI" means the bench runs in CI at all five corners with
+env_dac, fb_pair, lvl_shift and pa_cascode extracted; "review run" means `make review` (schematic,
+results in doc/review_cases.md); "crossings" means `make crossings` (doc/crossings.md).
 
 Findings of the first review
 ----------------------------
@@ -23,70 +25,72 @@ Findings of the first review
        minimum M2 instead has sigma(M)/M near 30%, so at +3 sigma M N reaches 1 at code 15 and
        I_1 runs away.
      - blocks
-     - M = (W2/W1)/k. M2 is one 0.5 um unit of M1's own cell (M1 has six) and its current returns
-       to the DAC reference through a k:1 mirror. M N(15) = 15/(6k).
-     - Covered now: codes prints ``mn_15`` in every one of its 16 mismatch samples (0.36 to 0.43
-       at tt, 0.45 at ff_cold). Waits: fb_pair DRC and LVS (layout), and the crossing run with M2
-       shifted by 3 sigma.
+     - M = (W2/W1)/k. M2 is one 0.5 um unit of M1's own cell (M1 has nine) behind a cascode, and
+       its current returns to the DAC reference through a 4:1 mirror, so M = 1/36.
+     - CI: codes prints ``mn_15`` in each of its 16 mismatch samples (0.34 to 0.48 at tt), bound
+       to 0.5 by a goal. fb_pair's own configuration passes DRC and LVS. Review run: M2 shifted
+       by 3 sigma of its own area (46 mV) gives M N(15) of 0.505 at tt and 0.515 at ff_cold with
+       no runaway (I_1(15) 432 and 478 uA, INL 0.22 and 0.33 LSB), and 0.31 the other way.
    * - R2
      - A 50% pulse of 4 mA peak gives -2.5 to -4.3 dBm after the coil, missing the -2 dBm row.
      - blocks
-     - Pulse of about 6.5 mA at code 15 into 219 ohm at the drain.
-     - Covered now: pout prints ``pulse_ma``, ``drain_mw`` and ``coil_loss_mw`` beside the load
-       power at every corner.
+     - Pulse of about 8.7 mA at code 15 at tt, class C, into about 220 ohm at the drain.
+     - CI: pout prints ``pulse_ma``, ``drain_mw`` and ``coil_loss_mw`` beside the load power at
+       every corner.
    * - R3
      - A wide M1 near threshold makes M_O2 follow s2's lift, and at code 1 x falls below M1's
        saturation voltage.
      - blocks
-     - M1 is a replica of M_O2 at the same length, finger width and current density.
-       M3 was made 600/0.2 um so that x stays higher.
-     - Covered now: pout prints vg; loop prints ``m1_margin_mv_<code>`` at every code and corner.
-       Still open and listed: at ff_hot M1 is 9.7 mV into triode at code 0.
+     - M1 is a replica of M_O2 at the same length, finger width and current density, with a
+       replica of M_O1's drop in series. M3 is 1200/0.2 um so that x stays high enough.
+     - CI: pout prints vg; loop prints ``m1_margin_mv_<code>`` and the lowest over the codes,
+       bound to 0 mV or more by a goal (31.7 mV at ff_cold).
    * - R4
      - A V_T offset between M1 and M_O2 bends the transfer by 0.22 to 0.35 LSB per sigma.
      - blocks
-     - M1 area 0.39 um2 (six 0.5 x 0.13 um units).
-     - Covered now: codes runs 16 fixed-seed samples at typical. Waits: the listed case with a
-       0.27 um M1.
+     - M1 area 0.59 um2 (nine 0.5 x 0.13 um units).
+     - CI: codes runs 16 fixed-seed samples at typical. Review run: M1 shifted by 3 sigma of a
+       0.27 um2 device (22.5 mV) gives 0.18 and 0.40 LSB of INL at tt, the two signs.
    * - R5
      - The drain peaks at vdd plus the swing, 1.9 to 2.0 V at ff_cold.
      - risk
-     - V_GS, V_GD and V_DS of M_O1 and M_O2 each held to 1.65 V by the project's own row
-       ``stress``.
-     - Covered now: pout prints each pair and ``stress_max_v`` at every corner. Still open and
-       listed: 1.75 V at ff_cold, V_DS of M_O2 at the drain peak.
+     - V_GS, V_GD and V_DS of M_O1 and M_O2 each held to 1.65 V by the project's row
+       ``stress``; the neutralization capacitor lets s2 follow the drain.
+     - CI: pout prints each pair and ``stress_max_v`` at every corner (1.48 V at ff_cold).
    * - R6
      - At code 0 x falls to 0 V and the loop opens; upward steps slew.
      - risk
-     - Keep-alive of half a unit into x; I_4 = 80 uA on 3 pF (27 V/us); the walk counts a step
+     - Keep-alive of one unit into x; I_4 = 80 uA on 3 pF (27 V/us); the walk counts a step
        only at 0.5 LSB and adds 15-0-15 and 7-8-7.
-     - Covered now: walk prints ``settle_ns_<i>`` of the large steps, and the project's row
-       ``walk_settle`` holds the longest to 80 ns (40.5 ns at ff_hot). Waits: the walk through
+     - CI: walk prints ``settle_ns_<i>`` of the large steps against the ramp's own levels, and
+       the project's row ``walk_settle`` holds the longest to 80 ns. Waits: the walk through
        env_if with reset and tx_en, and the model's slew limit.
    * - R7
      - With x dominant the follower pole sits at 20 to 120 MHz and the phase margin at code 15
        falls to 23 to 52 deg.
      - blocks
-     - Cdec 3 pF, I_4 80 uA, M3 in weak inversion (gm3 about 2.3 mS, f2 about 110 MHz), 3 pF
-       at x.
-     - Covered now: loop at every corner and code, envbw at every corner. Waits: the
-       20 uA / 5 pF point as a listed case.
+     - Cdec 3 pF, I_4 80 uA, M3 in weak inversion, 3 pF at x.
+     - CI: loop at every corner and code, envbw at every corner. Review run: I_4 of 20 uA with
+       5 pF of Cdec misses 55 deg (54.7 deg at ff_hot, 54.1 deg at ss_hot), as the review
+       expected; envbw stays at 11.4 MHz or more. The case stays listed there.
    * - R8
      - Fast and hot has the least phase margin, and no corner ran there.
      - blocks
      - Corner ff_hot in the lock.
-     - Covered now: loop runs at ff_hot.
+     - CI: loop runs at ff_hot.
    * - R9
      - M4 loses current as vg(15) nears the supply at ss_cold.
      - risk
-     - DAC reference at 3.6/4.6 of I_B and M4 of 112/0.5 um, so vg(15) stays 0.15 V below vdd.
-     - Covered now: loop prints ``m4_margin_mv_<code>`` (12 mV at code 15, ss_hot, the lowest
-       of the five corners).
+     - M1 at nine fingers lowers vg(15) to 0.918 V at ss_cold; M4 is 224/0.5 um, so its
+       saturation voltage is lower.
+     - CI: loop prints ``m4_margin_mv_<code>`` and the lowest, bound by a goal (50 mV at ss_hot).
+       lvl_shift's own row holds M4's current at 0.15 V of headroom to 60 uA or more.
    * - R10
      - The CPU time of the carrier-on transients was unknown.
      - risk
      - Time per point measured on the first typical runs and every transient sized from it.
-     - Covered now: each bench's CPU time at tt is in the README.
+     - The README records each bench's CPU time at tt on the extracted leaves, and the walk's
+       time per point.
 
 Cases of the second reading
 ---------------------------
@@ -106,13 +110,110 @@ Cases of the second reading
      - blocks
      - ``steps_up`` counts only the 15 single-code increments of the first ramp. The 15-0-15
        steps are judged by their own settling figures and the 7-8-7 steps by ``steps_mid``.
-     - Covered now: the measurement test with two 0.4 LSB steps and later large steps expects
-       13; rows ``walk_settle`` and ``walk_mid`` of the project.
+     - The measurement test with two 0.4 LSB steps and later large steps expects 13; rows
+       ``walk_settle`` and ``walk_mid`` of the project.
    * - S2
      - With M from eq. 9, beta_O2/beta_1 = 12 and I_B = 15 uA the code-15 pulse is only 2.7 mA,
        so power and linearity can't both be met.
      - blocks
      - The ratio and the unit current were chosen for the compressed pulse first
-       (146/6 fingers, unit 13.3 uA, 6.7 mA at code 15 at tt), and k was then set from the
-       measured INL. The figures are in the process port note.
-     - Covered now: pout (power), codes (INL and ``mn_15``).
+       (237/9 fingers, unit 13.6 uA), and M was then set from the measured INL.
+     - CI: pout (power), codes (INL and ``mn_15``).
+
+Findings of the review of the first working stage
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Code-15 output spread 3.6 dB over the corners (M_O2's pulse 5.6 to 8.0 mA) and the stress
+       row was missed at ff_cold (1.754 V).
+     - blocks
+     - The pulse did follow M1 (pulse over I_1 within 3%), but I_1 ran from 299 to 414 uA. The
+       DAC's mirrors are now counts of one unit with low-voltage cascodes, M2's drain is held
+       near x, and a replica of M_O1's drop sits in series with M1. I_1(15) runs from 347 to
+       402 uA and the pulse from 7.4 to 9.8 mA (-1.4 and +1.0 dB). Stress is met at every corner.
+     - CI: pout at every corner, project row ``stress``. Crossings: pout and stress at the ten
+       crossings.
+   * - D2
+     - vb at 0.46 to 0.65 V gave M_O2 about 216 deg of conduction: class AB.
+     - risk
+     - vb from a weak-inversion diode, about 0.1 V under threshold, and 300 fF of neutralization
+       from the drain to s2; the coil keeps the drain slightly capacitive. Conduction 159 to
+       170 deg, efficiency 25.5% at tt (21.2% before).
+     - CI: pout prints ``conduction_deg`` from M_O2's channel current; the stretch row
+       ``conduction`` and a goal hold it under 180 deg at every corner.
+   * - D3
+     - M2's drain sat 0.45 to 0.63 V above x at code 0 and 0.2 V below at code 15, so M ran from
+       0.056 to 0.026; M2 4.3 mV into triode at ss_cold code 15.
+     - risk
+     - A 20/0.5 um cascode on M2 with its gate on vg; wide, long return-mirror units.
+     - CI: loop prints ``m2_margin_mv_<code>`` and ``m2_offset_mv_<code>`` (-108 to +111 mV);
+       the lowest M2 margin is bound by a goal (136 mV at ff_hot). fb_pair's own row holds M2's
+       current per finger against M1's within 0.9 to 1.1.
+   * - D4
+     - vg(15) at ss_cold 0.932 V against vdd - 0.15 = 0.930 V, M4's margin 36 mV; M1 9.7 mV
+       into triode at code 0 at ff_hot.
+     - risk
+     - M1 at nine fingers (vg(15) 0.918 V at ss_cold), M4 doubled, M3 1200 um wide, and a
+       keep-alive of one unit.
+     - CI: the lowest M1, M2, M4 and DAC-unit margins are stretch rows bound by goals at every
+       corner (M1 31.7 mV at ff_cold, M4 50 mV at ss_hot).
+   * - D5
+     - wcs capacitors detuned the match by -0.44 dB, and the drawn drain would cost another
+       0.4 dB.
+     - risk
+     - The coil is tuned with the extracted pa_cascode (70 fF of drain wiring) to 6.1 nH, and
+       the series capacitor of 0.62 pF raises the load to about 270 ohm. The match still moves
+       with the cap corners: a hand calculation of a tapped-capacitor match, which holds the load,
+       gave more loss in its smaller coil than it saved, so the power margin is taken at ss_hot.
+     - CI: pout at ss_hot on the extracted core (-0.75 dBm). Crossings: ff transistors with wcs
+       passives and ss transistors with bcs passives.
+   * - D6
+     - The preamplifier draws 1.95 to 2.79 mA at the ff corners with no carrier.
+     - risk
+     - Not met. With the carrier it draws 0.73 to 1.62 mA; a supply resistor that brought the
+       idle current to 1.5 mA cost 1.1 dB at ss_hot. Listed in signoff/pending.
+     - The design notes record the runs.
+   * - V1
+     - envbw injected its AC current on I_B, not where a code enters.
+     - bench
+     - AC current into x, I_B at DC.
+     - CI: envbw (8.7 MHz at ff_hot, the lowest).
+   * - V2
+     - The walk took each step's final value from its own last 20 ns, so an unsettled step
+       passed.
+     - bench
+     - Final value from the ramp's level for the same code; a step whose sample ends more than
+       half an LSB from it takes the whole sample.
+     - The measurement test with tau = 40 ns.
+   * - V3
+     - envbw and loop took the lowest over whatever files a glob found.
+     - bench
+     - The codes are named (``--codes``) and a missing file fails.
+     - The measurement tests that delete a file.
+   * - V4
+     - INL's worst as max(residuals) and the fundamental's window on the first cycles both
+       passed the tests.
+     - bench
+     - Tests with a downward bump, two unequal opposite bumps in both orders and a record whose
+       first cycles differ; each code's last two windows of ten periods must agree within
+       0.1 LSB.
+     - The added measurement tests; codes records are 16 ns so that every code settles.
+   * - V5
+     - unittest exits 0 with no tests on this Python.
+     - bench
+     - ``make unit`` fails unless the log shows tests that ran.
+     - CI log.
+   * - V6
+     - R1, R3 and R9 were marked covered by printed figures that nothing bound.
+     - bench
+     - Stretch rows print M N at code 15 and the lowest margins, and goals bound them.
+     - signoff goals.

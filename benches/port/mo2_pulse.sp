@@ -8,11 +8,11 @@
 .option reltol=1e-4 method=gear
 .temp 27
 
-* vg and vb are forced here because they are the variables of the fit
+* vg is forced because it is the variable of the fit, and vb sits at its class-C level at tt
 vdd vdd 0 1.2
 vpa pa 0 {vpa}
 vg vg 0 {vgate}
-vb vb 0 0.56
+vb vb 0 0.40
 vrf src 0 dc 0 sin(0 {vrf} {fc})
 rsrc src rfin 50
 rload rfout 0 50

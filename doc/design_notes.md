@@ -1,7 +1,8 @@
 # Design notes
 
-Failures met while the first cut was brought up at tt on the schematic, each with its cause and the
-fix that went in. The runs are the stage benches at tt unless a note says otherwise.
+Failures met while the stage was brought up, first at tt on the schematic and then over the corners
+with the four leaves drawn, each with its cause and the fix that went in. The runs are the stage
+benches unless a note says otherwise.
 
 ## vb sagged under the carrier
 
@@ -73,3 +74,92 @@ Three bench mistakes cost runs. A `$code.txt` file name in an ngspice loop expan
 variable, so the codes bench writes `code_{$code}.txt`. The sign-off post command had `$SIGNOFF_DIR`
 inside single quotes, where it was not expanded. The walk's first sample started at 0 ns instead of
 after the 30 ns settling of the operating point, so every level was taken one sample late.
+
+## Code-15 pulse spread 3.6 dB over the corners
+
+The first cut gave 5.6 mA at ss_hot and 8.0 mA at ff_cold. An operating-point run at the three
+corners showed that M_O2 did follow M1 (pulse over I_1 between 18.8 and 19.4), but I_1 itself ran
+from 299 to 414 uA although I_B is fixed. Three causes added up. The DAC reference was mirrored from
+I_B through devices of different finger widths (4.6 and 3.6 um), whose ratio moved with the corner.
+Every NMOS mirror saw a V_DS set by the PMOS diode above it, and at 2 um length these devices still
+change their current by 20 to 40% a volt. And M2's drain sat far from x (see the next note), so M
+moved from 0.39 to 0.49 and the positive feedback amplified it. The mirrors are now counts of one
+1u/2u unit with a low-voltage cascode each, the reference moves by less than 1% over the corners,
+and I_1(15) runs from 347 to 402 uA on the extracted leaves. The replica of M_O1's drop in series with M1 then takes up what
+is left from M_O1 being weaker when hot and at low supply.
+
+## M2's drain far from x
+
+M2's drain is the return mirror's diode, which sat 0.45 to 0.63 V above x at code 0 and up to 0.2 V
+below it at code 15. At 0.13 um, M2's current per finger then ran from 2.0 to 0.93 times M1's. A
+cascode on M2 with its gate on vg, 20/0.5 um so that its V_GS is close to M3's V_SG, now holds M2's
+drain within -108 to +111 mV of x on the extracted leaves (loop, ``m2_offset_mv_<code>``), and M N
+at code 15 stays between 0.396 and 0.410 over the corners. At code 15 at the slow corners the cascode runs into triode,
+because the return diode cannot sit 0.1 V above x with 1.08 V of supply, but M2 keeps at least
+136 mV of saturation margin at every corner.
+
+## Conduction stayed above 180 degrees with vb under threshold
+
+With vb forced 0.2 V under M_O1's threshold, M_O2 still conducted for 214 degrees. The waveforms
+showed why. After M_O1 turned off, M_O1's falling gate held s2 down through its overlap capacitance,
+and M_O2 kept drawing about 1 mA for another 60 ps. A 300 fF capacitor from the drain to s2 now
+lifts s2 as the drain rises and cuts M_O2 off. Conduction then depends on the tank's phase, because
+with an inductive drain the falling drain pulls s2 down before M_O1 turns on. The coil is tuned so
+that the drain stays slightly capacitive at every corner, which gives 159 to 170 degrees.
+
+## Lower vg by a longer cascode
+
+To bring vg(15) under vdd - 0.15 V at ss_cold, M_O2 and M1 were tried at 0.16 and 0.2 um, where the
+threshold is lower. vg fell by 37 mV, but vg at code 0 fell with it and M1 went 69 mV into triode at
+code 0 at ff_hot. The devices stayed at 0.13 um. M1 got nine fingers instead of six and M_O2 237
+instead of 146 at the same current density ratio, which lowers vg(15) to 0.918 V at ss_cold, and the
+return mirror went to k = 4 to keep M = 1/36.
+
+## A dead operating point in the cascode bias
+
+The first cascode bias took its current from M4's reference, whose own current passed through a
+cascode on that bias. That loop has a state with no current, and the extracted env_dac's own bench
+found it at ss_cold: ibias rose to 6.4 V and the DAC gave 0.01 uA. A 12 kohm rppd in the I_B input
+branch now makes the cascode bias from I_B itself, so there is no loop.
+
+## Device probes do not survive extraction
+
+Extraction renames the devices inside a leaf, so ``@n.xdut.xpa.xmo2...`` and the margins' probes
+stopped the benches. pout and loop now read kit devices of the same size whose terminals copy the
+probed device's node voltages, and codes reads I_1 and I_2 through 0 V sources at fb_pair's pins.
+The replica's terminal current carries its own junction and overlap charge, which showed as a
+conduction of 220 degrees; its channel current ``[ids]`` agrees with M_O2's own within 0.2 degrees
+on the schematic. Only the d0 unit's drain has a name in the extracted env_dac, because the other
+units of a bit can be swapped, so the DAC's margin is read on that unit.
+
+## Magic extracts one device a finger
+
+The extracted pa_cascode held 312 single-finger devices and lvl_shift 268, and pout ran 2.9 times
+slower (26 s against 9 s at tt). tools/merge_fingers.py merges parallel fingers back into one
+multi-finger device each, as the PCells draw them, and keeps every junction area and every wiring
+capacitance. With the split form the stage gave 0.65 dB less at tt. A bench of 237 single-finger
+devices against one device of 237 fingers shows the same drain current and about 25 fF more gate-drain
+capacitance for the split form at 1 GHz, which detunes the drain. The merged form is the kit's model
+of the device as drawn.
+
+## Operating point convergence with M_O1 off
+
+With vb under threshold, s2 floats at idle and gmin stepping failed at every operating point of the
+schematic stage before source stepping found it, which made the loop bench 15 times slower.
+Skipping gmin stepping helped on the schematic but stopped the extracted env_dac at ss_cold, where
+gmin stepping is what converges. The option was taken out again; on the extracted leaves a plain
+operating point converges at every corner.
+
+## Code records still moving at 12 ns
+
+The codes bench's amplitude check found code 15 at ss_cold still falling by 0.11 LSB between the
+last two windows of ten periods. The records are now 16 ns, where the change is 0.07 LSB at the
+worst code.
+
+## Preamplifier idle current
+
+Without a carrier the self-biased inverter sits at its trip point and draws 1.95 mA at ff_cold and
+2.79 mA at ff_hot. A 100 ohm rppd in its supply with 3.75 pF of decoupling brought ff_hot to
+1.50 mA idle, and 150 or 200 ohm lower still, but each cost output power at ss_hot (-0.75 dBm
+became -1.85, -2.35 and -2.94 dBm), because a smaller drive leaves M_O1 weaker where it is already
+weakest. The preamplifier was left as it is, and the miss stays listed.
