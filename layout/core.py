@@ -65,7 +65,10 @@ class Leaf:
         return box
 
     def via(self, bottom, top, x1, y1, x2, y2):
-        """Via stack between two layers filling the box, drawn by the kit's via_stack PCell."""
+        """Via stack between two layers filling the box, drawn by the kit's via_stack PCell.
+
+        Its cuts sit at the minimum pitch, so keep arrays to three cuts deep (V1.b1 to V4.b1 ask
+        for more space in larger ones)."""
         width, height = abs(x2 - x1), abs(y2 - y1)
         # cut plus space of the lowest cut layer: Cont, Via1 to Via4, TopVia1
         pitch = {"Activ": 0.34, "GatPoly": 0.34, "Metal5": 0.84}.get(bottom, 0.41)
@@ -592,10 +595,10 @@ LVL_PTAP = 0.78
 
 
 def _lvl_via1(leaf, x1, y1, x2, y2):
-    """Metal1 to Metal2 via array inside the box.
+    """Metal1 to Metal2 via array whose cuts stay 0.05 um inside the box.
 
-    Leaf.via counts Via1 on a 0.36 um pitch while the kit's via_stack puts them 0.41 um apart, so its long
-    arrays overrun their box. We count on the real pitch here instead."""
+    Leaf.via lets its last cut reach up to one cut past the box, which on the M3 rows would touch
+    the neighbouring strip."""
     columns = max(1, int((abs(x2 - x1) - 0.29) / 0.41) + 1)
     rows = max(1, int((abs(y2 - y1) - 0.29) / 0.41) + 1)
     cell = leaf.pcell("via_stack", b_layer="Metal1", t_layer="Metal2", vn_columns=columns, vn_rows=rows,
@@ -701,8 +704,8 @@ def draw_lvl_shift(leaf):
 def _pa_cascode_vias(leaf, layers, x1, y1, x2, y2):
     """Squares of each via layer in layers on one grid, at least 0.05 um inside the box.
 
-    Rows go at 0.48 um because an array deeper than three needs 0.29 um between rows (V1.b1 to V4.b1).
-    Leaf.via is not used here, as it counts Via1 columns at 0.36 um and so overruns a long box."""
+    Rows go at 0.48 um because an array deeper than three needs 0.29 um between rows (V1.b1 to V4.b1),
+    which Leaf.via's 0.41 um pitch does not give."""
     size, column_pitch, row_pitch = 0.19, 0.41, 0.48
     columns = max(1, int((x2 - x1 - 0.1 - size) / column_pitch) + 1)
     rows = max(1, int((y2 - y1 - 0.1 - size) / row_pitch) + 1)

@@ -249,17 +249,20 @@ class WalkTest(unittest.TestCase):
         self.assertGreater(result["settle_ns_19"], result["settle_ns_16"] + 0.4)
         self.assertEqual((result["steps_mid"], result["steps_mid_of"]), (1, 1))
 
-    def test_slow_step_is_caught(self):
-        # With tau = 40 ns a 15-code step needs 136 ns to come within half an LSB, so it is still moving
-        # when its 100 ns sample ends; the mean of its own last 20 ns would have called it settled at 79 ns
-        period, tau = 100e-9, 40e-9
-        _, t, v = self.record(self.SEQUENCE, tau=tau, period=period)
+    def walk_at(self, tau, period):
+        """Levels and printed figures of the walk for a given settling time constant and sample period."""
+        levels, t, v = self.record(self.SEQUENCE, tau=tau, period=period)
         with tempfile.TemporaryDirectory() as folder:
             path = write_table(Path(folder) / "walk.txt", ["time", "v(rfout)"], t, v)
             status, out, err = run_cli("walk", path, "--freq", CARRIER, "--t0", 0, "--period", period,
                                        "--sequence", ",".join(map(str, self.SEQUENCE)), "--tail", 20e-9)
         self.assertEqual(status, 0, err)
-        result = figures(out)
+        return levels, figures(out)
+
+    def test_slow_step_is_caught(self):
+        # With tau = 40 ns a 15-code step needs 136 ns to come within half an LSB, so it is still moving
+        # when its 100 ns sample ends; the mean of its own last 20 ns would have called it settled at 79 ns
+        _, result = self.walk_at(40e-9, 100e-9)
         self.assertEqual(result["settle_ns_16"], 100)
         self.assertEqual(result["settle_ns_17"], 100)
         self.assertEqual(result["settle_max_ns"], 100)
@@ -267,13 +270,7 @@ class WalkTest(unittest.TestCase):
         self.assertEqual(result["settle_ns_18"], 100)
 
         # At tau = 20 ns the same steps settle inside the sample, at tau ln(step / half an LSB)
-        levels, t, v = self.record(self.SEQUENCE, tau=20e-9, period=period)
-        with tempfile.TemporaryDirectory() as folder:
-            path = write_table(Path(folder) / "walk.txt", ["time", "v(rfout)"], t, v)
-            status, out, err = run_cli("walk", path, "--freq", CARRIER, "--t0", 0, "--period", period,
-                                       "--sequence", ",".join(map(str, self.SEQUENCE)), "--tail", 20e-9)
-        self.assertEqual(status, 0, err)
-        result = figures(out)
+        levels, result = self.walk_at(20e-9, 100e-9)
         fit_lsb = np.polyfit(range(16), levels[:16], 1)[0]
         step = abs(levels[17] - levels[16])
         self.assertAlmostEqual(result["settle_ns_17"] * 1e-9, 20e-9 * math.log(step / (0.5 * fit_lsb)),
