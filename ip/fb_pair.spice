@@ -1,7 +1,7 @@
 * Sense replica and feedback device
 .subckt fb_pair x vg_sense ret vdd vss
 
-* M1, 9 fingers of the M_O2 cell, so vg at code 15 sits 0.15 V under vdd at ss_cold
+* M1, 9 fingers of the M_O2 cell, so vg at code 15 stays more than 0.15 V under vdd at ss_cold
 xm1_1 x vg_sense s1 vss sg13_lv_nmos w=0.5u l=0.13u
 xm1_2 x vg_sense s1 vss sg13_lv_nmos w=0.5u l=0.13u
 xm1_3 x vg_sense s1 vss sg13_lv_nmos w=0.5u l=0.13u

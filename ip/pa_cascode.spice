@@ -13,7 +13,7 @@ xcvb vb vss cap_cmim w=26u l=26u
 * switch M_O1, 150 um holds s2 near 50 mV at the pulse peak
 xmo1 s2 g1 vss vss sg13_lv_nmos w=150u l=0.13u ng=75
 
-* cascode M_O2, 237 fingers of 0.5 um (26.3 per M1 finger), 8.3 mA pulse at tt
+* cascode M_O2, 237 fingers of 0.5 um (26.3 per M1 finger), 8.7 mA pulse at tt
 xmo2 d vg s2 vss sg13_lv_nmos w=118.5u l=0.13u ng=237
 
 * Neutralization, 300 fF from the drain to s2. When M_O1 turns off, the drain's

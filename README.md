@@ -11,87 +11,152 @@ transfer so that the output amplitude is linear in the code (Kopta et al., "A 2.
 transmitter for wireless body area network applications", section 4).
 
 ```
- rfin --50 ohm--> [preamp] --Cc--> M_O1 (switch, gate bias vb) ----+ s2
-                                                                   |
- ibias --> [env_dac] --x--> M1 (sense) ----------------------- M_O2 (cascode, gate vg) -- d --> [out_match] --> rfout
- d0..d3 -->   ^   ^     |                                          |                          6.9 nH coil to vdd
+ rfin --50 ohm--> [preamp] --Cc--> M_O1 (switch, vb ~0.1 V under threshold) --+ s2 --300 fF-- d
+                                                                              |
+ ibias --> [env_dac] --x--> M1 (sense) -- replica of M_O1 --------- M_O2 (cascode, gate vg) -- d --> [out_match] --> rfout
+ d0..d3 -->   ^   ^     |                                              |                  6.1 nH coil to vdd
               |   |     +--> M3 (PMOS follower) --> vg --+-- Cdec 3 pF
-              |   +-- 6:1 return mirror <-- M2           +-- M4 (PMOS source)
-              +-- keep-alive, half a unit into x
+              |   +-- 4:1 return mirror <-- cascode <-- M2  +-- M4 (PMOS source)
+              +-- keep-alive, one unit into x
 ```
 
 The blocks are one file each under ip/: polar_pa and env_bias (parents), preamp, pa_cascode,
 out_match, env_dac, fb_pair and lvl_shift. Each device's size has its reason beside it. The benches
 are plain ngspice decks under benches/, and tools/polar_meas.py computes what ngspice's meas cannot
-(INL, phase margin, bandwidth, the envelope per carrier cycle, AM-PM spread, settling).
+(INL, phase margin, bandwidth, the envelope per carrier cycle, AM-PM spread, settling, conduction
+angle). doc/process_port.md says what changed from the 65 nm source design and derives M,
+doc/design_review.rst keeps the review findings with what covers each, and doc/design_notes.md the
+failures met on the way.
+
+## Layout
+
+env_dac, fb_pair, lvl_shift and pa_cascode are drawn by layout/core.py from the kit's PCells
+(`make gds` writes build/gds/LEAF.gds; no GDS is committed). The DAC's 15 units, their reference,
+the keep-alive unit and dummies sit in one common-centroid row in one orientation, M1's nine fingers
+and M2's one are interdigitated with end dummies, and M_O1 and M_O2 are multi-finger devices beside
+Cdec. Each leaf has its own configuration, signoff/LEAF.toml, with DRC, LVS and one row of its own.
+
+![The four drawn leaves](doc/layout.png)
+
+doc/layout.png (from left: env_dac, fb_pair, lvl_shift, pa_cascode) is drawn from the built GDS by
+`make picture` (tools/layout_png.py).
+
+| leaf | area | own row |
+|---|---|---|
+| env_dac | 4310 um2 | smallest step between adjacent codes, 1.0 LSB at tt, ss_cold and ff_hot |
+| fb_pair | 134 um2 | M2's current against one finger of M1, 0.946 to 0.998 |
+| lvl_shift | 4234 um2 | M4's current with 0.15 V of headroom, 71.3 to 75.5 uA |
+| pa_cascode | 6250 um2 | pulse at code 15's gate voltage, 5.43 to 12.5 mA |
+
+The drawn core is 0.0149 mm2. In the stage benches each drawn leaf runs as its extraction: Magic's
+netlist from `signoff extract`, in which every finger is its own device, with the parallel fingers
+merged back into multi-finger devices by tools/merge_fingers.py (`make extract`). The merge keeps every
+junction area and wiring capacitance; it keeps the stage as fast as the schematic, where the split
+netlist ran 2.9 times slower.
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, taken by
-`signoff run signoff/polar_pa.toml` on all five corners of the specification. No block is drawn yet.
-The typical figure is at tt (1.20 V, 27 C). The worst figure is the least favourable of tt, ss_cold,
-ss_hot, ff_cold and ff_hot, and for INL of the 16 fixed-seed mismatch samples at tt.
+Every figure below is from `.ci/run` on a clean clone of commit 624d6f9 with an empty HOME, that is
+`make test` and its `signoff run signoff/polar_pa.toml`, on all five corners of the specification.
+The view "extracted" means env_dac, fb_pair, lvl_shift and pa_cascode as extracted and merged, with
+the preamplifier and out_match (not drawn) on their schematics. The typical figure is at tt
+(1.20 V, 27 C); the worst is the least favourable of tt, ss_cold, ss_hot, ff_cold and ff_hot, and
+for INL and M N of the 16 fixed-seed mismatch samples at tt.
 
 | row | limit | tt | worst | at | view |
 |---|---|---|---|---|---|
-| pout | >= -2 dBm | 0.81 dBm | -1.17 dBm | ss_hot | schematic |
-| efficiency | >= 10% | 21.2% | 17.7% | ss_hot | schematic |
-| inl | <= 0.75 LSB | 0.13 LSB | 0.24 LSB | tt, mismatch sample 8 | schematic |
-| envelope_bw | >= 3 MHz | 9.1 MHz | 8.0 MHz | ss_hot | schematic |
-| ls_phase_margin | >= 55 deg | 72.8 deg | 72.8 deg | tt | schematic |
-| supply_power | < 10 mW, tt only | 5.69 mW | | tt | schematic |
+| pout | >= -2 dBm | 1.10 dBm | -0.75 dBm | ss_hot | extracted |
+| efficiency | >= 10% | 25.5% | 21.6% | ff_hot | extracted |
+| inl | <= 0.75 LSB | 0.19 LSB (no mismatch) | 0.35 LSB | tt, mismatch sample 7 | extracted |
+| envelope_bw | >= 3 MHz | 10.6 MHz | 8.7 MHz | ff_hot | extracted |
+| ls_phase_margin | >= 55 deg | 62.1 deg | 62.1 deg | tt | extracted |
+| supply_power | < 10 mW, tt only | 5.06 mW | | tt | extracted |
 | model_match | <= 0.5 dB | not built | | | model |
-| ampm (stretch) | <= 10 deg | 9.3 deg | 9.6 deg | ss_cold | schematic |
+| ampm (stretch) | <= 10 deg | 5.9 deg | 7.3 deg | ff_hot | extracted |
 | model_evm (stretch) | < 5% | not built | | | model |
-| function_tt | >= 15 steps, tt only | 15 | | tt | schematic |
-| function | >= 15 steps | 15 | 15 | all | schematic |
-| preamp_phase_margin | >= 45 deg | 88.9 deg | 77.7 deg | ss_cold | schematic |
-| startup | <= 5 us | 0.089 us | 0.091 us | ss_cold | schematic |
+| function_tt | >= 15 steps, tt only | 15 | | tt | extracted |
+| function | >= 15 steps | 15 | 15 | all | extracted |
+| preamp_phase_margin | >= 45 deg | 89.7 deg | 80.2 deg | ss_cold | extracted |
+| startup | <= 5 us | 0.090 us | 0.090 us | ff_hot | extracted |
 | logic_bench, logic_reset | 0 | not built | | | |
 | setup_slack, hold_slack, route_violations | >= 0 ns, 0 | not built | | | |
-| stress (project) | <= 1.65 V | 1.41 V | 1.75 V, unmet | ff_cold | schematic |
-| walk_settle (project) | <= 80 ns | 36.8 ns | 40.5 ns | ff_hot | schematic |
-| walk_mid (project) | >= 2 steps | 2 | 2 | all | schematic |
+| stress (project) | <= 1.65 V | 1.09 V | 1.48 V | ff_cold | extracted |
+| walk_settle (project) | <= 80 ns | 56.9 ns | 65.5 ns | ff_hot | extracted |
+| walk_mid (project) | >= 2 steps | 2 | 2 | all | extracted |
 
-The stress row is missed at ff_cold, where the drain of M_O2 peaks at 2.20 V with an 8.0 mA pulse.
-It stays open in signoff/pending with the parts not built yet (the model, env_if and its flow, the
-layout of the four drawn leaves and the planted faults). The derivation of M and what was changed
-from the 65 nm source design are in doc/process_port.md, the design review's findings in
-doc/design_review.rst, and the failures met on the way in doc/design_notes.md.
+The project prints five more figures as stretch rows and bounds each by a goal, so that the review's
+fixes stay in place:
+
+| figure | bound | tt | worst | at |
+|---|---|---|---|---|
+| M N at code 15 | <= 0.5 | 0.405 | 0.476 | tt, mismatch sample 8 |
+| lowest M1 saturation margin over the codes | >= 0 mV | 45.0 mV | 31.7 mV | ff_cold |
+| lowest M2 saturation margin | >= 0 mV | 150.6 mV | 136.0 mV | ff_hot |
+| lowest M4 saturation margin | >= 0 mV | 234.8 mV | 50.1 mV | ss_hot |
+| lowest DAC-unit saturation margin | >= 0 mV | 255.3 mV | 75.8 mV | ss_hot |
+| conduction angle of M_O2 | <= 180 deg | 163 deg | 170 deg | ff_hot |
+
+The leaves' own rows, from their configurations on the extracted leaf at tt, ss_cold and ff_hot:
+the DAC's smallest step is 1.0 LSB at all three, M2's current per finger against M1's 0.972 at tt and
+0.946 at worst (ss_cold), M4's current 73.8 uA at tt and 71.3 uA at worst (ss_cold), and the
+cascode's pulse at a fixed gate voltage 9.05 mA at tt and 5.43 mA at worst (ss_cold).
+
+Still open, in signoff/pending with their reasons: the model and its two rows, env_if with its
+bench, reset test and flow, the two faults that wait for them, the datasheet, and the
+preamplifier's current budget (1.95 to 2.79 mA idle at the ff corners, see the design review, D6).
+`make crossings` (doc/crossings.md) met every row at the ten crossings, and `make review`
+(doc/review_cases.md) keeps the plan's listed cases, of which the 20 uA / 5 pF level shifter misses
+55 deg by less than one degree, as the plan's review expected.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine (read `signoff help`).
 `signoff run signoff/polar_pa.toml` runs every bench at the five corners and the mismatch run, and
 compares the limits with the locked copy. Its last line gives the verdict, and only SIGNOFF PASS is
-signed off. While rows stay open in signoff/pending it ends SIGNOFF OPEN.
+signed off. While rows stay open in signoff/pending it ends SIGNOFF OPEN. The four leaf
+configurations end SIGNOFF PASS.
+
+Two planted faults show that the checks bite. tests/faults/dac_unit_via.patch leaves out one via in
+a DAC unit, which LVS of env_dac catches. tests/faults/no_compensation.patch drops the 3 pF at x
+from lvl_shift's schematic and drawing, which the ls_phase_margin row catches (36.5 to 40.3 deg over the five corners in the run above).
 
 ## Setting up
 
-The machine needs ngspice, the IHP SG13G2 kit under $PDK_ROOT, `signoff`, Python 3 with NumPy, and
-make. Two commands:
+The machine needs ngspice, the IHP SG13G2 kit under $PDK_ROOT, `signoff`, Python 3 with NumPy and
+the klayout module, and make.
 
-    make sim     # every bench at tt, one after the other, with each row's figure
-    make test    # what CI runs: the Python tests, the open list, then signoff run on each configuration
+    make test       # what CI runs: the Python tests, the layout and its extraction, the open list,
+                    # then signoff run on each configuration
+    make sim        # every bench of the stage at tt, one after the other
+    make gds        # the four leaves' GDS
+    make extract    # their extraction, merged, in build/merged
+    make crossings  # the crossings outside CI, into doc/crossings.md
+    make review     # the design review's what-if cases, into doc/review_cases.md
+    make picture    # doc/layout.png
+    make port       # the fit behind the derivation of M, into doc/port_fit.txt
 
-`.ci/run` installs what is missing and calls `make test`. `make port` reruns the fit of M_O2's pulses
-behind the derivation of M and rewrites doc/port_fit.txt.
+`.ci/run` installs what is missing and calls `make test`.
 
 ## Run times
 
-CPU time of each bench at tt on the schematic, measured with `signoff sim ... --corner tt` on one
-thread. `.ci/run` on a clean clone took 18.4 minutes on 8 cores (93 CPU minutes), led by the walk at each
-corner.
+`.ci/run` on a clean clone of commit 624d6f9 with an empty HOME took 16.4 minutes on 8 cores and
+84 CPU minutes in all (4989 s user, 39 s system), so it stays under 120 minutes on a 2-core machine.
+The walk at its five corners takes about 54 of those minutes and codes with its samples about 30,
+as estimated from the tt times below.
+
+CPU time of each bench at tt with the drawn leaves extracted, measured with
+`signoff sim signoff/polar_pa.toml BENCH --corner tt` on one thread:
 
 | bench | what it runs | CPU time at tt |
 |---|---|---|
-| pout | code 15, 20 ns transient | 8 s |
-| codes | 16 codes, a 12 ns transient each, and the operating point at code 15 | 66 s (each of 16 mismatch samples the same again) |
-| envbw | AC sweep of 15 codes | 5 s |
-| loop | Tian probe of 16 codes and the preamplifier | 5 s |
-| startup | supply ramp, 8 us transient | 3 s |
-| walk | 21 samples at 10 MS/s, 2.13 us transient with the carrier on | 11 min |
+| pout | code 15, 20 ns transient | 12 s |
+| codes | 16 codes, a 16 ns transient each, and the operating point at code 15 | 86 s (each of 16 mismatch samples the same again) |
+| envbw | AC sweep of 15 codes | 6 s |
+| loop | Tian probe of 16 codes and the preamplifier | 10 s |
+| startup | supply ramp, 8 us transient | 5 s |
+| walk | 21 samples at 10 MS/s, 2.13 us transient with the carrier on | 642 s |
 
-The walk is longer than the three minutes a deck was planned to take. It needs about 180 time points
-per nanosecond to follow the carrier. A tighter reltol or a maximum step did not shorten it, and
-trtol = 20 saved about a quarter but would apply to every bench, so it was left out.
+The walk is longer than the three minutes a deck was planned to take. It needs about 170 time points
+per nanosecond to follow the carrier; its 368,682 points take 1.74 ms each on the extracted leaves.
+Magic's unmerged extraction, one device a finger, would have made every bench about three times
+slower, which is why the fingers are merged (see the design notes).
