@@ -178,6 +178,16 @@ def _waveform(t, v):
     return t, _matching("voltage", v, t)
 
 
+def _window(t, freq, cycles, before=0):
+    """Start and end of `cycles` whole periods that end `before` periods before the record's end."""
+    end = t[-1] - before / freq
+    start = end - cycles / freq
+    if start < t[0] - 1e-6 / freq:
+        raise MeasureError(f"record holds {(t[-1] - t[0]) * freq:.3f} periods, fewer than the "
+                           f"{cycles + before} asked for")
+    return start, end
+
+
 def fundamental(t, v, freq, cycles, before=0):
     """Amplitude and phase (deg, against cos 2 pi f t) over whole periods at the record's end.
 
@@ -187,11 +197,7 @@ def fundamental(t, v, freq, cycles, before=0):
     cycles = _whole("cycles", cycles, 1)
     before = _whole("before", before, 0)
 
-    end = t[-1] - before / freq
-    start = end - cycles / freq
-    if start < t[0] - 1e-6 / freq:
-        raise MeasureError(f"record holds {(t[-1] - t[0]) * freq:.3f} periods, fewer than the "
-                           f"{cycles + before} asked for")
+    start, end = _window(t, freq, cycles, before)
 
     points = _points_per_period(t, freq, start, end)
     phasor = _phasors(t, v, freq, np.array([start]), cycles, points)[0]
@@ -207,10 +213,8 @@ def mean_over(t, v, freq, cycles):
     freq = _positive("freq", freq)
     cycles = _whole("cycles", cycles, 1)
 
-    start = t[-1] - cycles / freq
-    if start < t[0] - 1e-6 / freq:
-        raise MeasureError(f"record holds {(t[-1] - t[0]) * freq:.3f} periods, fewer than the {cycles} asked for")
-    points = _points_per_period(t, freq, start, t[-1])
+    start, end = _window(t, freq, cycles)
+    points = _points_per_period(t, freq, start, end)
     grid = start + np.arange(cycles * points + 1) / (points * freq)
     samples = np.interp(grid, t, v)
     return float((np.sum(samples) - 0.5 * (samples[0] + samples[-1])) / (cycles * points))
@@ -225,11 +229,9 @@ def conduction_deg(t, current, freq, cycles, share=0.05):
     if not 0 < share < 1:
         raise MeasureError(f"share must lie between 0 and 1, got {share:g}")
 
-    start = t[-1] - cycles / freq
-    if start < t[0] - 1e-6 / freq:
-        raise MeasureError(f"record holds {(t[-1] - t[0]) * freq:.3f} periods, fewer than the {cycles} asked for")
+    start, end = _window(t, freq, cycles)
     # A fine grid, so the angle resolves to a quarter of a degree
-    points = max(1440, _points_per_period(t, freq, start, t[-1]))
+    points = max(1440, _points_per_period(t, freq, start, end))
     grid = start + (np.arange(cycles * points) + 0.5) / (points * freq)
     samples = np.interp(grid, t, current)
     peak = np.max(samples)
