@@ -117,3 +117,11 @@ port:
 
 clean:
 	rm -rf build
+
+# Generated parts and plots of doc/datasheet.md from one whole sign-off run; COMMIT is the
+# commit that the run was made on
+.PHONY: datasheet
+RUN ?= build/signoff/polar_pa
+datasheet:
+	@test -n "$(COMMIT)" || { echo "datasheet: give COMMIT, the commit of the run in $(RUN)" >&2; exit 1; }
+	$(PYTHON) tools/datasheet.py $(RUN) --commit $(COMMIT)

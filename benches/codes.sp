@@ -37,12 +37,13 @@ xcwx x 0 cparasitic c=30f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(rfout)
+save v(rfout) i(vdd)
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code = $code
   reset
   tran 10p 16n
   wrdata code_{$code}.txt v(rfout)
+  wrdata supply_{$code}.txt i(vdd)
   destroy all
 end
 rusage time

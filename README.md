@@ -28,6 +28,8 @@ angle). doc/process_port.md says what changed from the 65 nm source design and d
 doc/design_review.rst keeps the review findings with what covers each, and doc/design_notes.md the
 failures met on the way.
 
+The datasheet, with pins, operating conditions, results and plots, is [doc/datasheet.md](doc/datasheet.md).
+
 ## Layout
 
 env_dac, fb_pair, lvl_shift and pa_cascode are drawn by layout/core.py from the kit's PCells
