@@ -117,3 +117,19 @@ port:
 
 clean:
 	rm -rf build
+
+# env_if: its logic bench in Icarus, the stock OpenROAD flow, and its gates as a SPICE subcircuit
+.PHONY: logic flow env_if
+ENV_IF_PORTS := vdd vss clk rst_n tx_en code0 code1 code2 code3 d0 d1 d2 d3
+KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+logic:
+	bash benches/logic/run_logic.sh build/logic
+
+flow:
+	bash flow/run_flow.sh build/flow
+
+env_if: flow
+	$(PYTHON) tools/gates_spice.py build/flow/results/ihp-sg13g2/env_if/base/6_final.v \
+	  build/env_if/env_if_gates.spice --cells $(KIT_CELLS) --module env_if --name env_if_gates \
+	  --ports "$(ENV_IF_PORTS)"
