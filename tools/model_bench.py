@@ -486,7 +486,8 @@ def carrier(path, t, v):
 
 def run_bias(folder, environment):
     text = run_ngspice(folder, "bias", fill(BIAS_DECK, INCLUDES=includes(environment), ROOT=ROOT))
-    code_vg = [echoed(text, f"vg_op_{code}", "bias.log") for code in range(CODES)]
+    # vg to 1 uV, so the PA chain's end points fall exactly on the codes at the ends
+    code_vg = [round(echoed(text, f"vg_op_{code}", "bias.log"), 6) for code in range(CODES)]
     vb = echoed(text, "vb_op_15", "bias.log")
 
     poles = []
