@@ -371,8 +371,8 @@ set wr_vecnames
 save v(rfout) v(xdut.vg) v(xdut.vb)
 
 * Code to vg, each code its own operating point. With the carrier on, the whole stage's mean
-* vg at code 15 stays within 0.35 mV of this at tt and ff_hot (vg_shift_mv, about 0.02 dB), so
-* the carrier is left off here.
+* vg at code 15 stays within 0.6 mV of this at the five corners (vg_shift_mv, under 0.05 dB),
+* so the carrier is left off here.
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code = $code
   alterparam code_to = $code
@@ -432,7 +432,7 @@ rload rfout 0 50
 
 * the stage as polar_pa wires it, without env_bias
 * vb is env_bias's operating point at this corner, from the bench. It is a DC bias decoupled in
-* pa_cascode, and the carrier moves it by 2 to 5 mV in the whole stage (vb_stage_avg).
+* pa_cascode, and the carrier moves it by at most 5 mV in the whole stage (vb_stage_avg).
 xpre rfin in in drv vdd 0 preamp
 xpa drv vb vg d 0 pa_cascode
 xout d rfout vdd 0 out_match

@@ -26,7 +26,8 @@ are plain ngspice decks under benches/, and tools/polar_meas.py computes what ng
 (INL, phase margin, bandwidth, the envelope per carrier cycle, AM-PM spread, settling, conduction
 angle). doc/process_port.md says what changed from the 65 nm source design and derives M,
 doc/design_review.rst keeps the review findings with what covers each, and doc/design_notes.md the
-failures met on the way.
+failures met on the way. doc/model.md describes the real-number model of the amplitude path
+(model/polar_pa_model.sv) and the bench that fills its tables at each corner.
 
 ## Layout
 
@@ -71,9 +72,9 @@ for INL and M N of the 16 fixed-seed mismatch samples at tt.
 | envelope_bw | >= 3 MHz | 10.6 MHz | 8.7 MHz | ff_hot | extracted |
 | ls_phase_margin | >= 55 deg | 62.1 deg | 62.1 deg | tt | extracted |
 | supply_power | < 10 mW, tt only | 5.06 mW | | tt | extracted |
-| model_match | <= 0.5 dB | not built | | | model |
+| model_match | <= 0.5 dB | 0.069 dB | 0.103 dB | ss_cold | model |
 | ampm (stretch) | <= 10 deg | 5.9 deg | 7.3 deg | ff_hot | extracted |
-| model_evm (stretch) | < 5% | not built | | | model |
+| model_evm (stretch) | < 5% | 1.99% | 2.22% | ff_hot | model |
 | function_tt | >= 15 steps, tt only | 15 | | tt | extracted |
 | function | >= 15 steps | 15 | 15 | all | extracted |
 | preamp_phase_margin | >= 45 deg | 89.7 deg | 80.2 deg | ss_cold | extracted |
@@ -83,6 +84,11 @@ for INL and M N of the 16 fixed-seed mismatch samples at tt.
 | stress (project) | <= 1.65 V | 1.09 V | 1.48 V | ff_cold | extracted |
 | walk_settle (project) | <= 80 ns | 56.9 ns | 65.5 ns | ff_hot | extracted |
 | walk_mid (project) | >= 2 steps | 2 | 2 | all | extracted |
+| model_steps (project) | >= 0.5 LSB | 0.968 LSB | 0.924 LSB | ss_hot | model |
+
+The three model rows are not from that CI run. They come from
+`signoff sim signoff/polar_pa.toml model` at the five corners, on tables taken from the extracted
+leaves (doc/model.md).
 
 The project prints five more figures as stretch rows and bounds each by a goal, so that the review's
 fixes stay in place:
@@ -101,7 +107,7 @@ the DAC's smallest step is 1.0 LSB at all three, M2's current per finger against
 0.946 at worst (ss_cold), M4's current 73.8 uA at tt and 71.3 uA at worst (ss_cold), and the
 cascode's pulse at a fixed gate voltage 9.05 mA at tt and 5.43 mA at worst (ss_cold).
 
-Still open, in signoff/pending with their reasons: the model and its two rows, env_if with its
+Still open, in signoff/pending with their reasons: env_if with its
 bench, reset test and flow, the two faults that wait for them, the datasheet, and the
 preamplifier's current budget (1.95 to 2.79 mA idle at the ff corners, see the design review, D6).
 `make crossings` (doc/crossings.md) met every row at the ten crossings, and `make review`
@@ -122,7 +128,7 @@ from lvl_shift's schematic and drawing, which the ls_phase_margin row catches (3
 
 ## Setting up
 
-The machine needs ngspice, the IHP SG13G2 kit under $PDK_ROOT, `signoff`, Python 3 with NumPy and
+The machine needs ngspice, Icarus Verilog, the IHP SG13G2 kit under $PDK_ROOT, `signoff`, Python 3 with NumPy and
 the klayout module, and make.
 
     make test       # what CI runs: the Python tests, the layout and its extraction, the open list,
@@ -155,6 +161,7 @@ CPU time of each bench at tt with the drawn leaves extracted, measured with
 | loop | Tian probe of 16 codes and the preamplifier | 10 s |
 | startup | supply ramp, 8 us transient | 5 s |
 | walk | 21 samples at 10 MS/s, 2.13 us transient with the carrier on | 642 s |
+| model | 16 operating points, 15 AC sweeps, a code step, 21 PA-chain points and code 15 of 20 ns each, the model in Icarus | 26 s |
 
 The walk is longer than the three minutes a deck was planned to take. It needs about 170 time points
 per nanosecond to follow the carrier; its 368,682 points take 1.74 ms each on the extracted leaves.
