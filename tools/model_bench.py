@@ -630,27 +630,18 @@ def run(args):
     return figures
 
 
-def _count(least):
-    def parse(text):
-        try:
-            number = int(text)
-        except ValueError:
-            raise argparse.ArgumentTypeError(f"'{text}' is not a whole number") from None
-        if number < least:
-            raise argparse.ArgumentTypeError(f"'{text}' must be at least {least}")
-        return number
-    return parse
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="model_bench.py",
         description="Characterise env_bias and the PA chain at the corner that signoff sets, write the model's "
                     "tables to $SIGNOFF_DIR/tables.txt, run polar_pa_model in Icarus, and print its figures.")
-    parser.add_argument("--points", type=_count(2), default=21, help="vg points of the PA chain, 21 by default")
-    parser.add_argument("--symbols", type=_count(2 * SPAN_SYMBOLS + 2), default=400,
+    least = 2 * SPAN_SYMBOLS + 2
+    parser.add_argument("--points", type=polar_meas._whole_number(2, "must be at least 2"), default=21,
+                        help="vg points of the PA chain, 21 by default")
+    parser.add_argument("--symbols", type=polar_meas._whole_number(least, f"must be at least {least}"), default=400,
                         help="symbols of the pi/4-DQPSK stream, 400 by default")
-    parser.add_argument("--seed", type=_count(0), default=1, help="seed of the stream, 1 by default")
+    parser.add_argument("--seed", type=polar_meas._whole_number(0, "must not be negative"), default=1,
+                        help="seed of the stream, 1 by default")
     args = parser.parse_args(argv)
 
     started = cpu_seconds()
