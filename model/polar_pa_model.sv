@@ -50,6 +50,17 @@ module polar_pa_model #(parameter real STEP_NS = 1.0) (
       $fatal(1, "%s:%0d: %s takes %0d values, found %0d", path, line_number, key, wanted - 1, count - 1);
   endfunction
 
+  task automatic read_scalar(input string key, input int count, input string text, inout bit given,
+                             output real value);
+    expect_fields(key, count, 2);
+    if (given)
+      $fatal(1, "%s:%0d: %s given twice", path, line_number, key);
+    value = number(text);
+    if (value < 0.0)
+      $fatal(1, "%s:%0d: %s must not be negative", path, line_number, key);
+    given = 1;
+  endtask
+
   task automatic read_tables();
     int    file;
     int    count;
@@ -77,21 +88,9 @@ module polar_pa_model #(parameter real STEP_NS = 1.0) (
         continue;
 
       if (key == "pole_ns") begin
-        expect_fields(key, count, 2);
-        if (pole_given)
-          $fatal(1, "%s:%0d: pole_ns given twice", path, line_number);
-        pole_ns = number(first);
-        if (pole_ns < 0.0)
-          $fatal(1, "%s:%0d: pole_ns must not be negative", path, line_number);
-        pole_given = 1;
+        read_scalar(key, count, first, pole_given, pole_ns);
       end else if (key == "slew_v_per_us") begin
-        expect_fields(key, count, 2);
-        if (slew_given)
-          $fatal(1, "%s:%0d: slew_v_per_us given twice", path, line_number);
-        slew_v_per_us = number(first);
-        if (slew_v_per_us < 0.0)
-          $fatal(1, "%s:%0d: slew_v_per_us must not be negative", path, line_number);
-        slew_given = 1;
+        read_scalar(key, count, first, slew_given, slew_v_per_us);
       end else if (key == "code") begin
         expect_fields(key, count, 3);
         value = number(first);
@@ -110,7 +109,7 @@ module polar_pa_model #(parameter real STEP_NS = 1.0) (
         point_amplitude[points] = number(second);
         point_phase[points] = number(third);
         if (points > 0 && point_vg[points] <= point_vg[points - 1])
-          $fatal(1, "%s:%0d: point vg %g does not rise above %g", path, line_number,
+          $fatal(1, "%s:%0d: point vg does not strictly rise (%g after %g)", path, line_number,
                  point_vg[points], point_vg[points - 1]);
         points++;
       end else begin

@@ -20,6 +20,18 @@ def staircase(steps):
     return np.concatenate([[0.0], np.cumsum(steps)])
 
 
+# Edits of tests/cases/model_step.txt that the tables reader and the model must both refuse
+BAD_LINES = ((("code 3 0.56", "code 3 0.56 0.1"), "code takes 2 values"),
+             (("code 3 0.56", "code 3.5 0.56"), "not a code"),
+             (("code 3 0.56", "code 16 0.56"), "not a code"),
+             (("code 3 0.56", "code 4 0.56"), "code 4 given twice"),
+             (("pole_ns 20", "pole_ns 20\npole_ns 10"), "pole_ns given twice"),
+             (("pole_ns 20", "pole_ns -1"), "negative"),
+             (("slew_v_per_us 0\n", ""), "no slew_v_per_us"),
+             (("point 1.0 1.0 100", "point 0.3 1.0 100"), "does not strictly rise"),
+             (("point 1.0 1.0 100", "point 1.0 nan 100"), "'nan' is not (finite|a number)"))
+
+
 class EvmTest(unittest.TestCase):
     def setUp(self):
         self.symbols = bench.dqpsk_symbols(200, seed=3)
@@ -248,15 +260,7 @@ class TablesTest(unittest.TestCase):
 
     def test_bad_lines(self):
         good = (CASES / "model_step.txt").read_text()
-        for change, message in ((("code 3 0.56", "code 3 0.56 0.1"), "code takes 2 values"),
-                                (("code 3 0.56", "code 3.5 0.56"), "not a code"),
-                                (("code 3 0.56", "code 16 0.56"), "not a code"),
-                                (("code 3 0.56", "code 4 0.56"), "code 4 given twice"),
-                                (("pole_ns 20", "pole_ns 20\npole_ns 10"), "pole_ns given twice"),
-                                (("pole_ns 20", "pole_ns -1"), "negative"),
-                                (("slew_v_per_us 0\n", ""), "no slew_v_per_us"),
-                                (("point 1.0 1.0 100", "point 0.3 1.0 100"), "does not strictly rise"),
-                                (("point 1.0 1.0 100", "point 1.0 nan 100"), "not finite")):
+        for change, message in BAD_LINES:
             with self.subTest(change[1]):
                 self.path.write_text(good.replace(*change))
                 with self.assertRaisesRegex(bench.BenchError, message):
@@ -325,6 +329,15 @@ class ModelTest(unittest.TestCase):
     def test_missing_tables_file_stops_the_run(self):
         with self.assertRaisesRegex(bench.BenchError, "cannot open the tables file"):
             self.play("no_such_tables.txt", [0, 15], 20, 1)
+
+    def test_bad_lines_stop_the_run(self):
+        good = (CASES / "model_step.txt").read_text()
+        path = Path(self.folder.name) / "tables.txt"
+        for change, message in BAD_LINES:
+            with self.subTest(change[1]):
+                path.write_text(good.replace(*change))
+                with self.assertRaisesRegex(bench.BenchError, message):
+                    bench.play(self.image, path, [0, 15], 20, self.folder.name, "play", 1)
 
     def test_bad_tables_stop_the_run(self):
         for name, message in (("model_missing_code.txt", "code 7 is missing"), ("model_garbled.txt", "'O.64' is not a number"),
