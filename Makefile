@@ -1,7 +1,7 @@
 # polar_pa: layout, simulation and checks
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LEAVES := env_dac fb_pair lvl_shift pa_cascode
-BENCHES := pout codes envbw loop startup walk
+BENCHES := pout codes envbw loop startup walk model logic flow
 PYTHON ?= python3
 comma := ,
 SHELL := /bin/bash
@@ -9,10 +9,10 @@ SHELL := /bin/bash
 .PHONY: sim test unit gds extract signoff pending crossings review picture port clean
 
 # Every bench of the stage at the typical corner, then the table
-sim: extract
+sim: extract env_if
 	@for bench in $(BENCHES); do signoff sim signoff/polar_pa.toml $$bench --corner tt || exit 1; done
 
-test: unit extract signoff
+test: unit extract env_if signoff
 
 # unittest exits 0 when it finds no tests, so the count is checked too
 unit:
@@ -32,7 +32,7 @@ extract: gds
 	done
 
 # One whole sign-off run on each configuration; the open list is printed first
-signoff: pending extract
+signoff: pending extract env_if
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 pending:
@@ -137,7 +137,20 @@ logic:
 flow:
 	bash flow/run_flow.sh build/flow
 
+ENV_IF_NETLIST := build/flow/results/ihp-sg13g2/env_if/base/6_final.v
+KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+KIT_VERILOG_NOTE := sorry: ifnone with an edge-sensitive path is not supported
+
+# The routed netlist for the walk, compiled for d_cosim with the kit's cell models, and as a SPICE
+# subcircuit on the kit's transistors. The kit's specify blocks give one known note each; any other
+# message from the compiler fails.
 env_if: flow
-	$(PYTHON) tools/gates_spice.py build/flow/results/ihp-sg13g2/env_if/base/6_final.v \
+	@mkdir -p build/env_if
+	iverilog -g2012 -s env_if -o build/env_if/env_if.vvp $(ENV_IF_NETLIST) \
+	  $(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.v 2> build/env_if/iverilog.log \
+	  || { cat build/env_if/iverilog.log >&2; exit 1; }
+	@if grep -v -F "$(KIT_VERILOG_NOTE)" build/env_if/iverilog.log | grep -q .; then \
+	  cat build/env_if/iverilog.log >&2; echo "env_if: iverilog printed more than the kit's known notes" >&2; exit 1; fi
+	$(PYTHON) tools/gates_spice.py $(ENV_IF_NETLIST) \
 	  build/env_if/env_if_gates.spice --cells $(KIT_CELLS) --module env_if --name env_if_gates \
 	  --ports "$(ENV_IF_PORTS)"

@@ -63,8 +63,9 @@ Findings of the first review
      - Keep-alive of one unit into x; I_4 = 80 uA on 3 pF (27 V/us); the walk counts a step
        only at 0.5 LSB and adds 15-0-15 and 7-8-7.
      - CI: walk prints ``settle_ns_<i>`` of the large steps against the ramp's own levels, and
-       the project's row ``walk_settle`` holds the longest to 80 ns. Waits: the walk through
-       env_if with reset and tx_en, and the model's slew limit.
+       the project's row ``walk_settle`` holds the longest to 80 ns. The walk drives the DAC
+       through env_if, with tx_en low in its first sample and rst_n asserted in its 15-0-15
+       step, and the model bench measures vg's slew limit at every corner for the model.
    * - R7
      - With x dominant the follower pole sits at 20 to 120 MHz and the phase margin at code 15
        falls to 23 to 52 deg.

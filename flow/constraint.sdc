@@ -5,12 +5,10 @@ set clk_period 100.0
 create_clock -name clk -period $clk_period [get_ports clk]
 set_clock_uncertainty 0.1 [get_clocks clk]
 
-# Inputs from the baseband, launched by the same clock. We require them to hold for 1 ns
-# after the rising edge at clk, so the flow inserts no delay cells, each of which would
-# cost the transistor-level walk eight more devices.
+# Inputs from the baseband, launched by the same clock edge, so they may change right after it
 set inputs [all_inputs -no_clocks]
 set_input_delay -max [expr {0.3 * $clk_period}] -clock clk $inputs
-set_input_delay -min 1.0 -clock clk $inputs
+set_input_delay -min 0.0 -clock clk $inputs
 
 # The DAC's code inverters
 set_output_delay [expr {0.3 * $clk_period}] -clock clk [all_outputs]

@@ -163,3 +163,25 @@ Without a carrier the self-biased inverter sits at its trip point and draws 1.95
 1.50 mA idle, and 150 or 200 ohm lower still, but each cost output power at ss_hot (-0.75 dBm
 became -1.85, -2.35 and -2.94 dBm), because a smaller drive leaves M_O1 weaker where it is already
 weakest. The preamplifier was left as it is, and the miss stays listed.
+
+## env_if's gates made the walk too slow
+
+The walk drives the DAC through env_if. With env_if's routed netlist on the kit's transistors (11
+cells, 164 devices) the first 300 ns of the walk at tt took 220 s of analysis, against 78 s with the
+DAC pins driven from sources, which put the whole walk at about 30 minutes a corner and CI past its
+budget. env_if now runs in the walk as the same netlist in Icarus inside ngspice's d_cosim, between
+bridges with the flip-flop's timing and drive from the kit's Liberty (doc/env_if.md).
+
+## d_cosim doubled the time points
+
+The first walk through d_cosim took 19.6 minutes at tt, because ngspice lowers the truncation-error
+tolerance trtol from 7 to 1 for the whole circuit once an XSPICE device is present, and the walk took
+1.7 times as many time points. `set xtrtol=7` in the deck keeps the tolerance of every other bench,
+and the first 300 ns then took 82 s, against 78 s without env_if.
+
+## The kit's cell models need their specify blocks
+
+An Icarus build of env_if with the specify blocks stripped from the kit's cell models (to quiet
+Icarus's notes on ifnone paths) held d at 0. The flip-flops' data and clock reach the primitive
+through the delayed nets that $setuphold drives, so without specify those nets are undriven. The
+build keeps the kit's file as it is and passes over its one known note.

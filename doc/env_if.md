@@ -15,8 +15,8 @@ rtl/env_if.sv, one register of four bits.
 
 In normal operation d takes the code that was present at the rising edge of clk, one sample later. An
 edge with tx_en low loads 0, and an asserted rst_n clears d at once, without a clock. For example, with
-tx_en high, a code of 9 at the edge at 350 ns appears on d about 0.42 ns after that edge (gates at tt)
-and stays until the next edge at 450 ns.
+tx_en high, a code of 9 at the edge at 350 ns appears on d about 0.42 ns after that edge (gates on
+transistors at tt) and stays until the next edge at 450 ns.
 
 ## Timing at the pins
 
@@ -24,11 +24,11 @@ and stays until the next edge at 450 ns.
 |---|---|
 | clock period | 100 ns |
 | code, tx_en, rst_n valid before the rising edge | 70 ns (input delay of 30 ns) |
-| code, tx_en, rst_n held after the rising edge | 1 ns |
+| code, tx_en, rst_n held after the rising edge | 0 ns |
 | d valid after the rising edge, for the DAC | 70 ns (output delay of 30 ns), into 20 fF a pin |
 
-The 1 ns hold requirement is a choice. With no hold time asked of the baseband, the flow needs two delay
-cells on each input, and every cell adds transistors to the walk, which runs the gate netlist.
+The baseband launches its code on the same clock edge, so no hold time is asked of it. The flow pays
+for that with a delay cell on each data input.
 
 ## Logic bench
 
@@ -68,25 +68,39 @@ because the stock power grid needs a core about 60 um wide. The flow's port buff
 
 | figure | value | at |
 |---|---|---|
-| worst setup slack | 69.31 ns | slow |
-| worst hold slack | 0.80 ns | slow |
+| worst setup slack | 68.50 ns | slow |
+| worst hold slack | 0.104 ns | |
 | violations after detailed routing | 0 | |
-| cells | 11 (4 sg13g2_dfrbpq_1, 4 sg13g2_and2_1, 3 sg13g2_buf_2 in the clock tree) | |
+| cells | 18 (4 sg13g2_dfrbpq_1, 4 sg13g2_and2_1, 7 sg13g2_dlygate4sd3_1 for hold, 3 sg13g2_buf_2 in the clock tree) | |
+
+These figures are from `signoff sim signoff/polar_pa.toml flow`; the README has those of the CI run.
 
 A run takes 45 s on the wall and 51 s of CPU (37 s user, 14 s system) on this machine.
 
-## Gate netlist in SPICE
+## Gate netlist in the walk
 
-`make env_if` runs the flow into build/flow, then tools/gates_spice.py writes its routed netlist as
-build/env_if/env_if_gates.spice. The subcircuit env_if_gates has the ports
-`vdd vss clk rst_n tx_en code0 code1 code2 code3 d0 d1 d2 d3`, instantiates the kit's sg13g2_stdcell
-subcircuits and carries copies of the ones it uses, so it needs only the kit's MOS models. Cells whose
-kit subcircuit holds no device (the fillers) are left out and listed in a comment, and any cell that is
-not in the kit's library stops the conversion.
+`make env_if` runs the flow into build/flow and compiles its routed netlist (6_final.v) in Icarus
+with the kit's cell models (sg13g2_stdcell.v) into build/env_if/env_if.vvp. The walk bench
+(benches/walk.sp) runs that netlist inside ngspice's d_cosim. Bridges join it to the analog pins:
+each input switches at half the supply, 0.19 ns late, which is the flip-flop's clock-to-Q time at a
+light load in the kit's typical Liberty, and each output drives its pin with the Liberty's intrinsic
+edge (17 ps rising, 15 ps falling) through 2.4 kohm. That resistance lies between the 2.8 kohm and
+2.1 kohm that sg13g2_dfrbpq_1's rising and falling 20-80% transitions give against load. The DAC's
+code inverters and a 10 fF wire estimate load each pin.
 
-The netlist was run once in ngspice at tt (1.20 V, 27 C) with a deck outside the project: every input
-driven through 50 ohm with 0.5 ns edges, 20 fF on each d pin, fifteen clock cycles. d followed the code
-one edge later at all fifteen edges, 0.41 to 0.42 ns after clk crossed half the supply, with the bits
-moving within 12 ps of one another. Two edges with tx_en low loaded 0, and a reset pulse between edges
-cleared d at once. The run gave no warning. Its 164 transistors took 1.8 ms of CPU per time point,
-1.1 s per clock at a largest step of 0.2 ns. No bench of the project runs this netlist yet.
+We would rather run the gates on the kit's transistors, and `make env_if` also writes the netlist as
+the SPICE subcircuit env_if_gates (tools/gates_spice.py), with ports
+`vdd vss clk rst_n tx_en code0 code1 code2 code3 d0 d1 d2 d3`. On transistors it made the walk too slow
+for CI. The first 300 ns of the walk at tt took 220 s of analysis with the gate netlist on transistors (its 11 cells before the hold cells),
+against 78 s with the DAC pins driven from sources, so the whole walk would take about 30 minutes a
+corner, 150 CPU minutes over the five corners. Through d_cosim the same 300 ns took 82 s.
+
+ngspice lowers its truncation-error tolerance trtol from 7 to 1 for the whole circuit as soon as an
+XSPICE device is present. In the walk that raised the time points by 1.7 times, so the deck sets
+xtrtol to 7, the value every other bench runs at.
+
+The SPICE subcircuit was run once at tt with a deck outside the project (11 cells, before the hold
+cells were added): every input driven through 50 ohm with 0.5 ns edges, 20 fF on each d pin, fifteen
+clock cycles. d followed the code one edge later at all fifteen edges, 0.41 to 0.42 ns after clk
+crossed half the supply, with the bits moving within 12 ps of one another. Two edges with tx_en low
+loaded 0, and a reset pulse between edges cleared d at once.
