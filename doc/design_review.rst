@@ -180,9 +180,13 @@ Findings of the review of the first working stage
    * - D6
      - The preamplifier draws 1.95 to 2.79 mA at the ff corners with no carrier.
      - risk
-     - Not met. With the carrier it draws 0.73 to 1.62 mA; a supply resistor that brought the
-       idle current to 1.5 mA cost 1.1 dB at ss_hot. Listed in signoff/pending.
-     - The design notes record the runs.
+     - The PMOS is biased from a 1:20 mirror of a PMOS diode fed through 31 kohm of rppd, and
+       the NMOS stays self-biased. At most 0.80 mA idle and 1.05 mA with the carrier (ff_hot),
+       -0.77 dBm at ss_hot. A supply resistor (1.1 dB lost at ss_hot for 1.5 mA idle) and a
+       16/40 um inverter (-1.74 dBm at ss_hot) were tried first. Listed in signoff/pending
+       until a whole run with the walk and the mismatch samples.
+     - The design notes record the preamplifier's current from a copy of the pout deck with its
+       supply split, outside CI. CI: pout and loop at every corner.
    * - V1
      - envbw injected its AC current on I_B, not where a code enters.
      - bench

@@ -2,13 +2,14 @@
 
 polar_pa is the output stage of a 2.4 GHz polar transmitter for a body-area-network radio, built as
 hard IP on IHP SG13G2 with sg13_lv MOS devices. It delivers at least -2 dBm into 50 ohm from a
-1.08 to 1.32 V supply over -40 to 105 C. The phase-modulated carrier is squared up by a self-biased
-inverter preamplifier and switches the bottom device M_O1 of a cascode class-C amplifier. The 4-bit
-envelope code sets the cascode gate vg through a binary-weighted current-mirror DAC and a
-weak-inversion level shifter, so the height of the drain current pulses follows the code. A feedback
-device M2 returns part of the sense current to the DAC reference, which bends the code-to-current
-transfer so that the output amplitude is linear in the code (Kopta et al., "A 2.4-GHz low power polar
-transmitter for wireless body area network applications", section 4).
+1.08 to 1.32 V supply over -40 to 105 C. The phase-modulated carrier is squared up by an inverter
+preamplifier, its NMOS self-biased and its PMOS biased from a resistor reference, and switches the
+bottom device M_O1 of a cascode class-C amplifier. The 4-bit envelope code sets the cascode gate
+vg through a binary-weighted current-mirror DAC and a weak-inversion level shifter, so the height
+of the drain current pulses follows the code. A feedback device M2 returns part of the sense current
+to the DAC reference, which bends the code-to-current transfer so that the output amplitude is linear
+in the code (Kopta et al., "A 2.4-GHz low power polar transmitter for wireless body area network
+applications", section 4).
 
 ```
  rfin --50 ohm--> [preamp] --Cc--> M_O1 (switch, vb ~0.1 V under threshold) --+ s2 --300 fF-- d
@@ -111,7 +112,9 @@ cascode's pulse at a fixed gate voltage 9.05 mA at tt and 5.43 mA at worst (ss_c
 
 Still open, in signoff/pending with their reasons: env_if with its
 bench, reset test and flow, the two faults that wait for them, the datasheet, and the
-preamplifier's current budget (1.95 to 2.79 mA idle at the ff corners, see the design review, D6).
+preamplifier's current budget, met on the benches at the five corners since its PMOS is biased from
+a resistor reference (at most 0.80 mA idle and 1.05 mA with the carrier, see the design review, D6)
+but open until a whole run confirms it.
 `make crossings` (doc/crossings.md) met every row at the ten crossings, and `make review`
 (doc/review_cases.md) keeps the plan's listed cases, of which the 20 uA / 5 pF level shifter misses
 55 deg by less than one degree, as the plan's review expected.

@@ -5,9 +5,10 @@ IHP SG13G2 with sg13_lv MOS devices only. It takes the phase-modulated carrier a
 envelope code at d0..d3, and delivers the amplitude-modulated carrier into 50 ohm at rfout, with at
 least -2 dBm at code 15 from a 1.08 to 1.32 V supply over -40 to 105 C.
 
-A self-biased inverter preamplifier squares up the carrier and switches M_O1, the bottom device of a
-cascode class-C amplifier. The code sets the gate vg of the cascode device M_O2, so the height of the
-drain current pulses, and with it the output amplitude, follows the code. The code drives a
+An inverter preamplifier, its NMOS self-biased and its PMOS biased from a resistor reference,
+squares up the carrier and switches M_O1, the bottom device of a cascode class-C amplifier. The code
+sets the gate vg of the cascode device M_O2, so the height of the drain current pulses, and with it
+the output amplitude, follows the code. The code drives a
 binary-weighted current-mirror DAC (env_dac), whose current flows through node x into a sense device
 M1, a scaled replica of M_O2. A weak-inversion level shifter (lvl_shift) closes the loop from x back to
 vg, so vg settles where M1 carries the DAC's current, and M_O2 mirrors M1 while M_O1 conducts. A feedback device M2 (fb_pair) returns part of M1's

@@ -162,7 +162,77 @@ Without a carrier the self-biased inverter sits at its trip point and draws 1.95
 2.79 mA at ff_hot. A 100 ohm rppd in its supply with 3.75 pF of decoupling brought ff_hot to
 1.50 mA idle, and 150 or 200 ohm lower still, but each cost output power at ss_hot (-0.75 dBm
 became -1.85, -2.35 and -2.94 dBm), because a smaller drive leaves M_O1 weaker where it is already
-weakest. The preamplifier was left as it is, and the miss stays listed.
+weakest. That preamplifier was left as it was.
+
+Two more changes of the preamplifier followed. The currents in the table come from a copy of the
+pout deck kept outside the project, with the preamplifier's supply split off by a 0 V source, as
+the mean over the last 24 carrier periods of the 20 ns record, at code 15 with the carrier on and
+with it off. Output power and efficiency come from `signoff sim signoff/polar_pa.toml pout` and the
+phase margin from the loop bench. Every figure is on the extracted leaves, with the preamplifier on
+its schematic.
+
+| preamplifier | idle, ff_hot / ff_cold | carrier, ff_hot / ff_cold | Pout (efficiency) at ss_hot | at ss_cold | at tt | phase margin, ss_cold / ff_hot |
+|---|---|---|---|---|---|---|
+| self-biased, 32/80 um | 2.79 / 1.95 mA | 1.64 / 1.22 mA | -0.75 dBm (21.9%) | 0.17 dBm (24.9%) | 1.10 dBm (25.5%) | 80.2 / 92.3 deg |
+| self-biased, 16/40 um, 2.0 pF input | 1.40 / 0.97 mA | 0.99 / 0.87 mA | -1.74 dBm (20.1%) | -1.10 dBm (22.3%) | 0.78 dBm (25.6%) | 77.5 / 91.0 deg |
+| PMOS from a reference, 32/80 um | 0.80 / 0.72 mA | 1.05 / 1.00 mA | -0.77 dBm (21.8%) | 0.14 dBm (24.4%) | 1.10 dBm (26.0%) | 89.1 / 92.6 deg |
+
+The first change was a narrower inverter in the same 2:5 ratio. The trip current scales with the
+width, while most of the current with the carrier on is C V f of the load, so halving the devices
+should roughly halve the idle current and cost less with the carrier. The smaller gates also load
+the input less, and the input capacitor went from 1.02 to 2.0 pF to take more of the source's swing
+(0.38 V instead of 0.33 V at ss_hot). The current met the budget, but at ss_hot the output no longer
+reached the rails within half a period (drv from 0.03 to 1.04 V), M_O1's gate peaked at 0.84 V
+instead of 0.89 V, and the output power fell to -1.74 dBm, under the plan's -1.5 dBm for the worst
+corner. With the 1.02 pF input the same deck gave -1.02 dBm at 24/60 um (2.09 mA idle at ff_hot) and
+-3.31 dBm at 12/30 um, so no width of a self-biased inverter meets both.
+
+The reason is that the idle current of a self-biased inverter is its trip current, which follows
+the devices' strength, 0.07 mA at ss_cold, 0.34 mA at ss_hot and 2.79 mA at ff_hot. The drive is
+short at ss_hot and the current is high at ff_hot. The second change keeps the NMOS self-biased
+through the 20 kohm and biases the PMOS gate on its own, from a 1:20 mirror of a PMOS diode fed
+through 31 kohm of rppd. The input capacitor is split 2:5 between the two gates, so each gate sees
+the carrier swing it had before. The idle current is then about 20 (vdd - V_SG) / R, with a
+reference of 16 uA at ss_hot and 31 uA at ff_hot, a spread of 2:1 instead of 8:1. The budget is met
+at every corner with the carrier on and off, and the output power at ss_hot moved by 0.02 dB. This
+preamplifier is kept.
+
+The reference resistor is set by a less obvious effect. With 13 kohm the idle output at ss_hot sat
+at 0.61 V, while the mean of the driven output is 0.58 V. That step reaches g1 through Cc when the
+carrier starts and decays with Cc and the 10 kohm bias resistor (17 ns), so M_O1's gate ran about
+20 mV low through the pout record and the output power was -0.97 dBm. With 31 kohm the idle output
+sits at 0.55 V, on the driven mean. The self-bias loop now closes through the NMOS alone and
+crosses over at 89 MHz at ss_cold instead of 50 MHz, with 89.1 deg of phase margin. Start-up (the
+settling of vg and of the preamplifier's input after the supply ramp) now takes 0.126 us instead of
+0.090 us.
+
+The table below gives the kept preamplifier's figures at the five corners from
+`signoff sim signoff/polar_pa.toml` with the benches pout, codes (`--samples 0`, so INL and M N
+without mismatch), loop, envbw, startup and model. The transistor rows are on the extracted leaves,
+and the model rows on tables taken from them. The walk and the mismatch samples of codes were not
+run with this preamplifier.
+
+| row | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| pout | 1.10 dBm | 0.14 dBm | -0.77 dBm | 2.37 dBm | 1.65 dBm |
+| efficiency | 26.0% | 24.4% | 21.8% | 28.4% | 25.7% |
+| supply_power | 4.97 mW | 4.24 mW | 3.84 mW | 6.07 mW | 5.68 mW |
+| stress | 1.09 V | 0.96 V | 0.89 V | 1.48 V | 1.45 V |
+| conduction | 159 deg | 163 deg | 160 deg | 161 deg | 158 deg |
+| inl, no mismatch | 0.18 LSB | 0.14 LSB | 0.32 LSB | 0.14 LSB | 0.29 LSB |
+| mn_15, no mismatch | 0.405 | 0.408 | 0.396 | 0.410 | 0.398 |
+| ampm | 5.4 deg | 5.5 deg | 4.7 deg | 6.2 deg | 5.7 deg |
+| envelope_bw | 10.6 MHz | 13.7 MHz | 11.6 MHz | 10.8 MHz | 8.7 MHz |
+| ls_phase_margin | 62.1 deg | 64.6 deg | 63.8 deg | 63.1 deg | 63.0 deg |
+| preamp_phase_margin | 91.0 deg | 89.1 deg | 90.6 deg | 91.3 deg | 92.6 deg |
+| m1_margin | 45.0 mV | 62.0 mV | 69.1 mV | 31.7 mV | 35.8 mV |
+| m2_margin | 150.6 mV | 153.8 mV | 150.1 mV | 138.2 mV | 136.0 mV |
+| m4_margin | 234.8 mV | 62.9 mV | 50.1 mV | 411.1 mV | 410.5 mV |
+| mirror_margin | 255.3 mV | 123.5 mV | 75.8 mV | 425.8 mV | 365.8 mV |
+| startup | 0.122 us | 0.125 us | 0.126 us | 0.117 us | 0.115 us |
+| model_match | 0.111 dB | 0.023 dB | 0.060 dB | 0.127 dB | 0.175 dB |
+| model_evm | 1.99% | 1.83% | 2.14% | 1.96% | 2.19% |
+| model_steps | 0.966 LSB | 0.974 LSB | 0.920 LSB | 0.964 LSB | 0.920 LSB |
 
 ## env_if's gates made the walk too slow
 
