@@ -183,8 +183,7 @@ Findings of the review of the first working stage
      - The PMOS is biased from a 1:20 mirror of a PMOS diode fed through 31 kohm of rppd, and
        the NMOS stays self-biased. At most 0.80 mA idle and 1.05 mA with the carrier (ff_hot),
        -0.77 dBm at ss_hot. A supply resistor (1.1 dB lost at ss_hot for 1.5 mA idle) and a
-       16/40 um inverter (-1.74 dBm at ss_hot) were tried first. Listed in signoff/pending
-       until a whole run with the walk and the mismatch samples.
+       16/40 um inverter (-1.74 dBm at ss_hot) were tried first.
      - The design notes record the preamplifier's current from a copy of the pout deck with its
        supply split, outside CI. CI: pout and loop at every corner.
    * - V1
