@@ -2,7 +2,9 @@ Design review of polar_pa
 =========================
 
 The plan was reviewed before any design work by reading and hand calculation only, and the first
-working stage was reviewed again by rerunning its benches and a clean-clone run of CI. Each finding
+working stage was reviewed again by rerunning its benches and a clean-clone run of CI. The later
+changes of the preamplifier's bias and of how env_if runs in the walk were worked through in the
+same way, by their benches at the corners (D7 and D8). Each finding
 below is kept with its failing case, its severity, the fix that went into the circuit or the bench,
 and the bench or run that covers it. "CI" means the bench runs in CI at all five corners with
 env_dac, fb_pair, lvl_shift and pa_cascode extracted; "review run" means `make review` (schematic,
@@ -186,6 +188,24 @@ Findings of the review of the first working stage
        16/40 um inverter (-1.74 dBm at ss_hot) were tried first.
      - The design notes record the preamplifier's current from a copy of the pout deck with its
        supply split, outside CI. CI: pout and loop at every corner.
+   * - D7
+     - With its PMOS biased from a reference, the preamplifier's idle output no longer follows
+       the driven mean. With 13 kohm it sat 35 mV above that mean at ss_hot, and the step reached
+       M_O1's gate through Cc and took 17 ns to settle (-0.97 dBm).
+     - risk
+     - 31 kohm puts the idle output on the driven mean at ss_hot. The reference diode is fed
+       through rppd, so it has no zero-current state.
+     - CI: pout at ss_hot (-0.77 dBm), startup (0.126 us at worst), the preamplifier's phase
+       margin (89.1 deg at ss_cold). Crossings on commit 868d7fa.
+   * - D8
+     - env_if's gates on the kit's transistors made the walk 2.8 times slower (220 s against
+       78 s for its first 300 ns at tt), about 150 CPU minutes for the walk alone (R10).
+     - risk
+     - env_if runs in the walk as its routed netlist in d_cosim, between bridges with the
+       flip-flop's clock-to-Q time, edge and drive from the kit's Liberty; xtrtol keeps the
+       walk's trtol at 7.
+     - CI: the walk at every corner through env_if, with tx_en low in its first sample and rst_n
+       asserted in its 15-0-15 step; the logic bench around the model in Icarus.
    * - V1
      - envbw injected its AC current on I_B, not where a code enters.
      - bench

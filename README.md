@@ -28,7 +28,10 @@ are plain ngspice decks under benches/, and tools/polar_meas.py computes what ng
 angle). doc/process_port.md says what changed from the 65 nm source design and derives M,
 doc/design_review.rst keeps the review findings with what covers each, and doc/design_notes.md the
 failures met on the way. doc/model.md describes the real-number model of the amplitude path
-(model/polar_pa_model.sv) and the bench that fills its tables at each corner.
+(model/polar_pa_model.sv) and the bench that fills its tables at each corner. The code reaches the
+DAC through env_if (rtl/env_if.sv), a 4-bit register on the 10 MHz envelope clock with reset and
+transmit enable, which goes through the stock OpenROAD flow (flow/) and is described in
+doc/env_if.md.
 
 The datasheet, with pins, operating conditions, results and plots, is [doc/datasheet.md](doc/datasheet.md).
 
@@ -60,87 +63,113 @@ netlist ran 2.9 times slower.
 
 ## Results
 
-Every figure below is from `.ci/run` on a clean clone of commit 624d6f9 with an empty HOME, that is
+Every figure below is from `.ci/run` on a clean clone of commit a7e4767 with an empty HOME, that is
 `make test` and its `signoff run signoff/polar_pa.toml`, on all five corners of the specification.
 The view "extracted" means env_dac, fb_pair, lvl_shift and pa_cascode as extracted and merged, with
-the preamplifier and out_match (not drawn) on their schematics. The typical figure is at tt
+the preamplifier and out_match (not drawn) on their schematics. "model" is the real-number model on
+tables that the model bench takes from the extracted stage at the same corner, "RTL" is env_if in
+Icarus and "flow" is env_if routed by the stock OpenROAD flow. The typical figure is at tt
 (1.20 V, 27 C); the worst is the least favourable of tt, ss_cold, ss_hot, ff_cold and ff_hot, and
-for INL and M N of the 16 fixed-seed mismatch samples at tt.
+for INL and M N of the 16 fixed-seed mismatch samples at tt. The same table, with plots and the
+model's tables per corner, is in the datasheet.
 
 | row | limit | tt | worst | at | view |
 |---|---|---|---|---|---|
-| pout | >= -2 dBm | 1.10 dBm | -0.75 dBm | ss_hot | extracted |
-| efficiency | >= 10% | 25.5% | 21.6% | ff_hot | extracted |
-| inl | <= 0.75 LSB | 0.19 LSB (no mismatch) | 0.35 LSB | tt, mismatch sample 7 | extracted |
+| pout | >= -2 dBm | 1.10 dBm | -0.77 dBm | ss_hot | extracted |
+| efficiency | >= 10% | 26.0% | 21.8% | ss_hot | extracted |
+| inl | <= 0.75 LSB | 0.18 LSB (no mismatch) | 0.30 LSB | tt, mismatch sample 9 | extracted |
 | envelope_bw | >= 3 MHz | 10.6 MHz | 8.7 MHz | ff_hot | extracted |
 | ls_phase_margin | >= 55 deg | 62.1 deg | 62.1 deg | tt | extracted |
-| supply_power | < 10 mW, tt only | 5.06 mW | | tt | extracted |
-| model_match | <= 0.5 dB | 0.069 dB | 0.103 dB | ss_cold | model |
-| ampm (stretch) | <= 10 deg | 5.9 deg | 7.3 deg | ff_hot | extracted |
-| model_evm (stretch) | < 5% | 1.99% | 2.22% | ff_hot | model |
-| function_tt | >= 15 steps, tt only | 15 | | tt | extracted |
-| function | >= 15 steps | 15 | 15 | all | extracted |
-| preamp_phase_margin | >= 45 deg | 89.7 deg | 80.2 deg | ss_cold | extracted |
-| startup | <= 5 us | 0.090 us | 0.090 us | ff_hot | extracted |
-| logic_bench, logic_reset | 0 | not built | | | |
-| setup_slack, hold_slack, route_violations | >= 0 ns, 0 | not built | | | |
+| supply_power | < 10 mW, tt only | 4.97 mW | | tt | extracted |
+| model_match | <= 0.5 dB | 0.11 dB | 0.18 dB | ff_hot | model |
+| ampm (stretch) | <= 10 deg | 5.4 deg | 6.2 deg | ff_cold | extracted |
+| model_evm (stretch) | < 5% | 1.99% | 2.19% | ff_hot | model |
+| function_tt | >= 15 steps, tt only | 15 | | tt | extracted, through env_if |
+| function | >= 15 steps | 15 | 15 | all | extracted, through env_if |
+| preamp_phase_margin | >= 45 deg | 91.0 deg | 89.1 deg | ss_cold | extracted |
+| startup | <= 5 us | 0.122 us | 0.126 us | ss_hot | extracted |
+| logic_bench | 0 failures | 0 | | once | RTL |
+| logic_reset | 0 unknown outputs | 0 | | once | RTL |
+| setup_slack | >= 0 ns | 68.5 ns | | slow and fast, 5% derate | flow |
+| hold_slack | >= 0 ns | 0.104 ns | | slow and fast, 5% derate | flow |
+| route_violations | 0 | 0 | | once | flow |
 | stress (project) | <= 1.65 V | 1.09 V | 1.48 V | ff_cold | extracted |
-| walk_settle (project) | <= 80 ns | 56.9 ns | 65.5 ns | ff_hot | extracted |
-| walk_mid (project) | >= 2 steps | 2 | 2 | all | extracted |
-| model_steps (project) | >= 0.5 LSB | 0.968 LSB | 0.924 LSB | ss_hot | model |
-
-The three model rows are not from that CI run. They come from
-`signoff sim signoff/polar_pa.toml model` at the five corners, on tables taken from the extracted
-leaves (doc/model.md).
+| walk_settle (project) | <= 80 ns | 57.7 ns | 66.3 ns | ff_hot | extracted, through env_if |
+| walk_mid (project) | >= 2 steps | 2 | 2 | all | extracted, through env_if |
+| model_steps (project) | >= 0.5 LSB | 0.97 LSB | 0.92 LSB | ff_hot | model |
 
 The project prints five more figures as stretch rows and bounds each by a goal, so that the review's
 fixes stay in place:
 
 | figure | bound | tt | worst | at |
 |---|---|---|---|---|
-| M N at code 15 | <= 0.5 | 0.405 | 0.476 | tt, mismatch sample 8 |
+| M N at code 15 | <= 0.5 | 0.405 | 0.475 | tt, mismatch sample 16 |
 | lowest M1 saturation margin over the codes | >= 0 mV | 45.0 mV | 31.7 mV | ff_cold |
 | lowest M2 saturation margin | >= 0 mV | 150.6 mV | 136.0 mV | ff_hot |
 | lowest M4 saturation margin | >= 0 mV | 234.8 mV | 50.1 mV | ss_hot |
 | lowest DAC-unit saturation margin | >= 0 mV | 255.3 mV | 75.8 mV | ss_hot |
-| conduction angle of M_O2 | <= 180 deg | 163 deg | 170 deg | ff_hot |
+| conduction angle of M_O2 | <= 180 deg | 159 deg | 163 deg | ss_cold |
 
 The leaves' own rows, from their configurations on the extracted leaf at tt, ss_cold and ff_hot:
 the DAC's smallest step is 1.0 LSB at all three, M2's current per finger against M1's 0.972 at tt and
 0.946 at worst (ss_cold), M4's current 73.8 uA at tt and 71.3 uA at worst (ss_cold), and the
 cascode's pulse at a fixed gate voltage 9.05 mA at tt and 5.43 mA at worst (ss_cold).
 
-Still open, in signoff/pending with their reasons: env_if with its
-bench, reset test and flow, the two faults that wait for them, the datasheet, and the
-preamplifier's current budget, met on the benches at the five corners since its PMOS is biased from
-a resistor reference (at most 0.80 mA idle and 1.05 mA with the carrier, see the design review, D6)
-but open until a whole run confirms it.
-`make crossings` (doc/crossings.md) met every row at the ten crossings, and `make review`
-(doc/review_cases.md) keeps the plan's listed cases, of which the 20 uA / 5 pF level shifter misses
-55 deg by less than one degree, as the plan's review expected.
+Nothing is open in signoff/pending. The preamplifier's current, which was over the plan's 1.5 mA
+budget at the fast corners, is now at most 0.80 mA with no carrier and 1.05 mA with it (ff_hot),
+because its PMOS is biased from a resistor reference (see the design review, D6). That figure comes
+from a copy of the pout deck with the supply split, outside CI. `make crossings` (doc/crossings.md)
+met every row at the ten crossings on commit 868d7fa, and `make review` (doc/review_cases.md) keeps
+the plan's listed cases, of which the 20 uA / 5 pF level shifter misses 55 deg by less than one
+degree, as the plan's review expected. The review cases were run before the preamplifier's bias
+changed and were not run again.
+
+## The walk through env_if
+
+The walk drives the DAC through env_if. Its clock, reset, transmit enable and code come from the
+bench through 50 ohm with 200 ps edges. In the first sample tx_en is low while the code is 9, and in
+the 15-0-15 step rst_n is asserted just after the clock edge, so both samples must give code 0's
+amplitude; the rows function, walk_settle and walk_mid judge them with the rest.
+
+env_if runs there as its routed gate netlist in Icarus, inside ngspice's d_cosim, with bridges that
+take the clock-to-Q time, edge and drive of the kit's flip-flop from its Liberty, not on the kit's
+standard-cell transistors. On transistors the first 300 ns of the walk at tt took 220 s of analysis
+against 78 s with the DAC pins driven from sources, which would have made the walk about 30 minutes a
+corner and CI about 150 CPU minutes for the walk alone. Through d_cosim the same 300 ns took 82 s
+(doc/env_if.md has the bridges and the runs).
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine (read `signoff help`).
-`signoff run signoff/polar_pa.toml` runs every bench at the five corners and the mismatch run, and
-compares the limits with the locked copy. Its last line gives the verdict, and only SIGNOFF PASS is
-signed off. While rows stay open in signoff/pending it ends SIGNOFF OPEN. The four leaf
-configurations end SIGNOFF PASS.
+`signoff run signoff/polar_pa.toml` runs every bench at the five corners and the mismatch run, the
+model, logic and flow benches, and compares the limits with the locked copy. Its last line gives the
+verdict, and only SIGNOFF PASS is signed off. In the CI run above all five configurations ended
+SIGNOFF PASS: polar_pa and the four leaves.
 
-Two planted faults show that the checks bite. tests/faults/dac_unit_via.patch leaves out one via in
-a DAC unit, which LVS of env_dac catches. tests/faults/no_compensation.patch drops the 3 pF at x
-from lvl_shift's schematic and drawing, which the ls_phase_margin row catches (36.5 to 40.3 deg over the five corners in the run above).
+Four planted faults show that the checks bite. Each is a patch applied to a copy:
+
+| fault | slip | caught by |
+|---|---|---|
+| tests/faults/dac_unit_via.patch | one via left out of a DAC unit | LVS of env_dac |
+| tests/faults/no_compensation.patch | the 3 pF at x dropped from lvl_shift, schematic and drawing | ls_phase_margin, 36.6 to 40.3 deg |
+| tests/faults/bit3_short.patch | bit 3 of the DAC built from seven units, schematic and drawing | model_steps, 0 LSB at every corner |
+| tests/faults/reset_bit3.patch | env_if's reset leaves d3 uncleared | logic_reset, 17 unknown outputs |
 
 ## Setting up
 
-The machine needs ngspice, Icarus Verilog, the IHP SG13G2 kit under $PDK_ROOT, `signoff`, Python 3 with NumPy and
-the klayout module, and make.
+The machine needs ngspice with its XSPICE code models and d_cosim, Icarus Verilog, Yosys and
+OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, the IHP SG13G2 kit under $PDK_ROOT, `signoff`,
+Python 3 with NumPy and the klayout module, and make. The datasheet's plots need matplotlib.
 
-    make test       # what CI runs: the Python tests, the layout and its extraction, the open list,
-                    # then signoff run on each configuration
+    make test       # what CI runs: the Python tests, the layout and its extraction, env_if, the
+                    # open list, then signoff run on each configuration
     make sim        # every bench of the stage at tt, one after the other
     make gds        # the four leaves' GDS
     make extract    # their extraction, merged, in build/merged
+    make flow       # env_if through the stock OpenROAD flow, into build/flow
+    make env_if     # the flow, then env_if's routed netlist for d_cosim and as a SPICE subcircuit
+    make logic      # env_if's self-checking testbench and reset test in Icarus
+    make datasheet RUN=build/signoff/polar_pa COMMIT=...   # the datasheet's tables and plots
     make crossings  # the crossings outside CI, into doc/crossings.md
     make review     # the design review's what-if cases, into doc/review_cases.md
     make picture    # doc/layout.png
@@ -150,10 +179,11 @@ the klayout module, and make.
 
 ## Run times
 
-`.ci/run` on a clean clone of commit 624d6f9 with an empty HOME took 16.4 minutes on 8 cores and
-84 CPU minutes in all (4989 s user, 39 s system), so it stays under 120 minutes on a 2-core machine.
-The walk at its five corners takes about 54 of those minutes and codes with its samples about 30,
-as estimated from the tt times below.
+`.ci/run` on a clean clone of commit a7e4767 with an empty HOME took 22.4 minutes on 8 cores and
+111 CPU minutes in all (6564 s user, 122 s system), so it stays under the 120 minutes at which CI
+stops even on a 2-core machine, though with little to spare. The walk at its five corners took
+66 of those minutes (703 to 835 s of analysis a corner with the eight cores loaded) and codes with
+its samples about 30.
 
 CPU time of each bench at tt with the drawn leaves extracted, measured with
 `signoff sim signoff/polar_pa.toml BENCH --corner tt` on one thread:
@@ -165,10 +195,13 @@ CPU time of each bench at tt with the drawn leaves extracted, measured with
 | envbw | AC sweep of 15 codes | 6 s |
 | loop | Tian probe of 16 codes and the preamplifier | 10 s |
 | startup | supply ramp, 8 us transient | 5 s |
-| walk | 21 samples at 10 MS/s, 2.13 us transient with the carrier on | 642 s |
+| walk | 21 samples at 10 MS/s through env_if, 2.13 us transient with the carrier on | 646 s |
 | model | 16 operating points, 15 AC sweeps, a code step, 21 PA-chain points and code 15 of 20 ns each, the model in Icarus | 26 s |
+| logic | env_if's testbench and reset test in Icarus | under 1 s |
+| flow | env_if through the stock OpenROAD flow | 49 s |
 
-The walk is longer than the three minutes a deck was planned to take. It needs about 170 time points
-per nanosecond to follow the carrier; its 368,682 points take 1.74 ms each on the extracted leaves.
-Magic's unmerged extraction, one device a finger, would have made every bench about three times
-slower, which is why the fingers are merged (see the design notes).
+`make env_if` runs the flow once more before the benches (40 s). The walk is longer than the three
+minutes a deck was planned to take. It needs about 170 time points per nanosecond to follow the
+carrier; its 368,980 points take 1.75 ms each on the extracted leaves. Magic's unmerged extraction,
+one device a finger, would have made every bench about three times slower, which is why the fingers
+are merged (see the design notes).
