@@ -206,15 +206,15 @@ class Tables(unittest.TestCase):
         self.assertEqual(tables["points"][-1], (0.9, 0.36, -92.8))
 
     def test_missing_code_fails(self):
-        with self.assertRaisesRegex(DatasheetError, "no vg for code 7"):
+        with self.assertRaisesRegex(DatasheetError, "code 7 is missing"):
             datasheet.read_tables(CASES / "model_tables_missing_code.txt")
 
     def test_garbled_line_fails(self):
-        with self.assertRaisesRegex(DatasheetError, r"model_tables_garbled.txt:6: code takes 2 numbers"):
+        with self.assertRaisesRegex(DatasheetError, r"model_tables_garbled.txt:7: code takes 2 values"):
             datasheet.read_tables(CASES / "model_tables_garbled.txt")
 
     def test_missing_file_fails(self):
-        with self.assertRaisesRegex(DatasheetError, "no such file"):
+        with self.assertRaisesRegex(DatasheetError, "cannot be read"):
             datasheet.read_tables(CASES / "no_tables_here.txt")
 
 

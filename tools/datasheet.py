@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import model_bench  # noqa: E402
 import polar_meas  # noqa: E402
 
 FREQ = 2.44e9
@@ -360,61 +361,13 @@ def loop_margins(folder):
 # Model tables
 
 def read_tables(path):
-    """pole_ns, slew_v_per_us, vg per code and (vg, amplitude, phase) points from a model tables file."""
-    path = Path(path)
+    """pole_ns, slew_v_per_us, vg per code and (vg, amplitude, phase) points, read by the model bench's rules."""
     try:
-        text = path.read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise DatasheetError(f"{path}: no such file") from None
-
-    counts = {"pole_ns": 1, "slew_v_per_us": 1, "code": 2, "point": 3}
-    scalars = {}
-    codes = {}
-    points = []
-    for number, line in enumerate(text.splitlines(), 1):
-        fields = line.split("#", 1)[0].split()
-        if not fields:
-            continue
-        key, rest = fields[0], fields[1:]
-        if key not in counts:
-            raise DatasheetError(f"{path}:{number}: unknown keyword '{key}'")
-        if len(rest) != counts[key]:
-            raise DatasheetError(f"{path}:{number}: {key} takes {counts[key]} numbers, found {len(rest)}")
-        try:
-            numbers = [float(field) for field in rest]
-        except ValueError:
-            raise DatasheetError(f"{path}:{number}: '{' '.join(rest)}' are not all numbers") from None
-        if not all(math.isfinite(value) for value in numbers):
-            raise DatasheetError(f"{path}:{number}: non-finite value")
-
-        if key == "code":
-            code = numbers[0]
-            if not code.is_integer() or not 0 <= code < CODES:
-                raise DatasheetError(f"{path}:{number}: code '{rest[0]}' is not one of 0 to {CODES - 1}")
-            if int(code) in codes:
-                raise DatasheetError(f"{path}:{number}: code {int(code)} given twice")
-            codes[int(code)] = numbers[1]
-        elif key == "point":
-            points.append(tuple(numbers))
-        else:
-            if key in scalars:
-                raise DatasheetError(f"{path}:{number}: {key} given twice")
-            if numbers[0] <= 0:
-                raise DatasheetError(f"{path}:{number}: {key} must be positive")
-            scalars[key] = numbers[0]
-
-    for key in ("pole_ns", "slew_v_per_us"):
-        if key not in scalars:
-            raise DatasheetError(f"{path}: no {key} line")
-    missing = [str(code) for code in range(CODES) if code not in codes]
-    if missing:
-        raise DatasheetError(f"{path}: no vg for code {', '.join(missing)}")
-    if len(points) < 2:
-        raise DatasheetError(f"{path}: {len(points)} point lines, at least 2 are needed")
-    if any(later[0] <= earlier[0] for earlier, later in zip(points, points[1:])):
-        raise DatasheetError(f"{path}: point lines are not in ascending vg")
-    return {"pole_ns": scalars["pole_ns"], "slew_v_per_us": scalars["slew_v_per_us"],
-            "vg": [codes[code] for code in range(CODES)], "points": points}
+        tables = model_bench.read_tables(path)
+    except model_bench.BenchError as error:
+        raise DatasheetError(str(error)) from None
+    return {"pole_ns": tables.pole_ns, "slew_v_per_us": tables.slew_v_per_us, "vg": list(tables.code_vg),
+            "points": [tuple(point) for point in tables.points]}
 
 
 def model_lines(run, corners):
