@@ -119,10 +119,9 @@ Nothing is open in signoff/pending. The preamplifier's current, which was over t
 budget at the fast corners, is now at most 0.80 mA with no carrier and 1.05 mA with it (ff_hot),
 because its PMOS is biased from a resistor reference (see the design review, D6). That figure comes
 from a copy of the pout deck with the supply split, outside CI. `make crossings` (doc/crossings.md)
-met every row at the ten crossings on commit 868d7fa, and `make review` (doc/review_cases.md) keeps
-the plan's listed cases, of which the 20 uA / 5 pF level shifter misses 55 deg by less than one
-degree, as the plan's review expected. The review cases were run before the preamplifier's bias
-changed and were not run again.
+met every row at the ten crossings on commit 868d7fa, and `make review` (doc/review_cases.md, on commit
+bb12b4a) keeps the plan's listed cases, of which the 20 uA / 5 pF level shifter misses 55 deg by less
+than one degree (54.1 and 54.7 deg), as the plan's review expected.
 
 ## The walk through env_if
 
@@ -182,8 +181,9 @@ Python 3 with NumPy and the klayout module, and make. The datasheet's plots need
 `.ci/run` on a clean clone of commit a7e4767 with an empty HOME took 22.4 minutes on 8 cores and
 111 CPU minutes in all (6564 s user, 122 s system), so it stays under the 120 minutes at which CI
 stops even on a 2-core machine, though with little to spare. The commits after a7e4767 change only
-documents, the datasheet script's table reader and its tests, whose 161 unit tests pass on a clean
-clone with an empty HOME; the whole of `.ci/run` was not run again on them. The walk at its five corners took
+documents (the review cases among them), the datasheet script's table reader and its tests, whose
+161 unit tests pass on a clean clone with an empty HOME; the whole of `.ci/run` was not run again
+on them. The walk at its five corners took
 66 of those minutes (703 to 835 s of analysis a corner with the eight cores loaded) and codes with
 its samples about 30.
 
