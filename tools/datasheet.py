@@ -301,11 +301,7 @@ def efficiency_pct(t, v, current, vdd, load=LOAD, freq=FREQ, cycles=CYCLES):
     """Carrier power into the load over supply power, both over the same last whole periods."""
     amplitude, _ = polar_meas.fundamental(t, v, freq, cycles)
     power = amplitude ** 2 / (2 * load)
-    # A supply that delivers current shows it negative in ngspice
-    supply = -vdd * polar_meas.mean_over(t, current, freq, cycles)
-    if supply <= 0:
-        raise polar_meas.MeasureError(f"the supply delivers no power ({supply:.4g} W); is the current i(vdd)?")
-    return 100 * power / supply
+    return 100 * power / polar_meas.supply_power(t, current, vdd, freq, cycles)
 
 
 def relative_phase(phases, reference=REFERENCE_CODE):

@@ -220,6 +220,15 @@ def mean_over(t, v, freq, cycles):
     return float((np.sum(samples) - 0.5 * (samples[0] + samples[-1])) / (cycles * points))
 
 
+def supply_power(t, current, vdd, freq, cycles):
+    """Power that the supply delivers over the last whole periods, from its source's current."""
+    # ngspice gives a source's current flowing in at its plus node, so a supply delivers a negative current
+    supply = -vdd * mean_over(t, current, freq, cycles)
+    if supply <= 0:
+        raise MeasureError(f"the supply delivers no power ({supply:.4g} W); is the current i(vdd)?")
+    return supply
+
+
 def conduction_deg(t, current, freq, cycles, share=0.05):
     """Conduction angle (deg): the part of each period in which a pulse train exceeds `share` of its peak,
     over the last whole periods."""
@@ -471,10 +480,7 @@ def run_pout(args):
     power = amplitude ** 2 / (2 * args.load)
     figures = [("pout_dbm", 10 * math.log10(power / 1e-3)), ("amp_mv", amplitude * 1e3), ("phase_deg", phase)]
     if args.vdd is not None:
-        # ngspice gives a source's current flowing in at its plus node, so a supply delivers a negative current
-        supply = -args.vdd * _in_file(args.file, mean_over, t, current, args.freq, args.cycles)
-        if supply <= 0:
-            raise MeasureError(f"{args.file}: the supply delivers no power ({supply:.4g} W); is the current column i(vdd)?")
+        supply = _in_file(args.file, supply_power, t, current, args.vdd, args.freq, args.cycles)
         figures += [("ptot_mw", supply * 1e3), ("eff_pct", 100 * power / supply)]
     if args.drain:
         figures += drain_figures(args.drain, args.freq, args.cycles)
