@@ -127,7 +127,7 @@ datasheet:
 	$(PYTHON) tools/datasheet.py $(RUN) --commit $(COMMIT)
 
 # env_if: its logic bench in Icarus, the stock OpenROAD flow, and its gates as a SPICE subcircuit
-.PHONY: logic flow env_if
+.PHONY: logic flow env_if env_if_spice
 ENV_IF_PORTS := vdd vss clk rst_n tx_en code0 code1 code2 code3 d0 d1 d2 d3
 KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -141,9 +141,8 @@ ENV_IF_NETLIST := build/flow/results/ihp-sg13g2/env_if/base/6_final.v
 KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 KIT_VERILOG_NOTE := sorry: ifnone with an edge-sensitive path is not supported
 
-# The routed netlist for the walk, compiled for d_cosim with the kit's cell models, and as a SPICE
-# subcircuit on the kit's transistors. The kit's specify blocks give one known note each; any other
-# message from the compiler fails.
+# The routed netlist for the walk, compiled for d_cosim with the kit's cell models. The kit's
+# specify blocks give one known note each; any other message from the compiler fails.
 env_if: flow
 	@mkdir -p build/env_if
 	iverilog -g2012 -s env_if -o build/env_if/env_if.vvp $(ENV_IF_NETLIST) \
@@ -151,6 +150,10 @@ env_if: flow
 	  || { cat build/env_if/iverilog.log >&2; exit 1; }
 	@if grep -v -F "$(KIT_VERILOG_NOTE)" build/env_if/iverilog.log | grep -q .; then \
 	  cat build/env_if/iverilog.log >&2; echo "env_if: iverilog printed more than the kit's known notes" >&2; exit 1; fi
+
+# The same netlist as a SPICE subcircuit on the kit's transistors, which no bench runs
+env_if_spice: flow
+	@mkdir -p build/env_if
 	$(PYTHON) tools/gates_spice.py $(ENV_IF_NETLIST) \
 	  build/env_if/env_if_gates.spice --cells $(KIT_CELLS) --module env_if --name env_if_gates \
 	  --ports "$(ENV_IF_PORTS)"

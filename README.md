@@ -166,7 +166,8 @@ Python 3 with NumPy and the klayout module, and make. The datasheet's plots need
     make gds        # the four leaves' GDS
     make extract    # their extraction, merged, in build/merged
     make flow       # env_if through the stock OpenROAD flow, into build/flow
-    make env_if     # the flow, then env_if's routed netlist for d_cosim and as a SPICE subcircuit
+    make env_if     # the flow, then env_if's routed netlist compiled for d_cosim
+    make env_if_spice  # the flow, then the same netlist as a SPICE subcircuit
     make logic      # env_if's self-checking testbench and reset test in Icarus
     make datasheet RUN=build/signoff/polar_pa COMMIT=...   # the datasheet's tables and plots
     make crossings  # the crossings outside CI, into doc/crossings.md

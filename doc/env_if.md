@@ -88,7 +88,7 @@ edge (17 ps rising, 15 ps falling) through 2.4 kohm. That resistance lies betwee
 2.1 kohm that sg13g2_dfrbpq_1's rising and falling 20-80% transitions give against load. The DAC's
 code inverters and a 10 fF wire estimate load each pin.
 
-We would rather run the gates on the kit's transistors, and `make env_if` also writes the netlist as
+We would rather run the gates on the kit's transistors, and `make env_if_spice` writes the netlist as
 the SPICE subcircuit env_if_gates (tools/gates_spice.py), with ports
 `vdd vss clk rst_n tx_en code0 code1 code2 code3 d0 d1 d2 d3`. On transistors it made the walk too slow
 for CI. The first 300 ns of the walk at tt took 220 s of analysis with the gate netlist on transistors (its 11 cells before the hold cells),
