@@ -181,10 +181,9 @@ Python 3 with NumPy and the klayout module, and make. The datasheet's plots need
 
 `.ci/run` on a clean clone of commit a7e4767 with an empty HOME took 22.4 minutes on 8 cores and
 111 CPU minutes in all (6564 s user, 122 s system), so it stays under the 120 minutes at which CI
-stops even on a 2-core machine, though with little to spare. The commits after a7e4767 change only
-documents (the review cases among them), the datasheet script's table reader and its tests, whose
-161 unit tests pass on a clean clone with an empty HOME; the whole of `.ci/run` was not run again
-on them. The walk at its five corners took
+stops even on a 2-core machine, though with little to spare. A second run of `.ci/run`, on a clean clone of
+dc6acb1 with an empty HOME, took 23.0 minutes and 116 CPU minutes (6811 s user, 126 s system) and
+gave the same values.csv, figure for figure. The walk at its five corners took
 66 of those minutes (703 to 835 s of analysis a corner with the eight cores loaded) and codes with
 its samples about 30.
 
