@@ -2,13 +2,22 @@
 """Draws the polar_pa leaves from the kit's PCells into build/gds/LEAF.gds."""
 
 import argparse
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
 sys.path += [os.path.join(KIT, "python"), os.path.join(KIT, "python", "pycell4klayout-api", "source", "python")]
 
 import klayout.db as db  # noqa: E402
+
+# The kit's PCell library writes and deletes one fixed file in Python's temp folder when it is
+# imported, so two runs started together race on it. Each run takes a temp folder of its own first.
+tempfile.tempdir = tempfile.mkdtemp(prefix="core_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
+
 import sg13g2_pycell_lib  # noqa: E402,F401  (registers the library SG13_dev)
 
 # GDS layer and datatype
