@@ -1,4 +1,6 @@
 * codes: each envelope code its own transient from its operating point
+.include ip/coil.spice
+.include benches/pad.spice
 .param vrf=0.4 fc=2.44g ib=17u code=15
 .param bit0='code - 2*floor(code/2)'
 .param bit1='floor(code/2) - 2*floor(code/4)'
@@ -23,10 +25,13 @@ rload rfout 0 50
 * The stage as polar_pa and env_bias wire it, with 0 V probes at the sense
 * pair's x and ret pins, because extraction renames the devices inside
 xpre rfin in in drv vdd 0 preamp
-xpa drv vb vg d 0 pa_cascode
-xout d rfout vdd 0 out_match
+xpa drv vb vg lx 0 pa_cascode
+xout lx rfout 0 out_match
+xdecap vdd 0 decap
 xcwg vg 0 cparasitic c=20f
-xcwd d 0 cparasitic c=20f
+xcwd lx 0 cparasitic c=20f
+xcoil vdd lx coil
+xpad rfout 0 pad
 xdac vdd 0 ibias d0 d1 d2 d3 x ret vb vbp4 env_dac
 vprobex x xsense 0
 vprober ret rsense 0

@@ -1,6 +1,8 @@
 * envbw: envelope path, AC current at x to the cascode gate at each code
 .include ip/polar_pa.spice
 .include ip/env_bias.spice
+.include ip/coil.spice
+.include benches/pad.spice
 .param ib=17u code=15
 .param bit0='code - 2*floor(code/2)'
 .param bit1='floor(code/2) - 2*floor(code/4)'
@@ -22,7 +24,9 @@ vd3 c3 0 {vdd*bit3}
 rd3 c3 d3 50
 rload rfout 0 50
 
-xdut vdd 0 rfin rfout ibias d0 d1 d2 d3 polar_pa
+xdut vdd 0 rfin rfout lx ibias d0 d1 d2 d3 polar_pa
+xcoil vdd lx coil
+xpad rfout 0 pad
 
 * A code's current enters at x, so the test current does too; I_B stays at DC
 iinject 0 xdut.xbias.x dc 0 ac 1

@@ -1,5 +1,7 @@
 * loop: Tian probes in the level-shifter loop and the preamplifier's self-bias loop
 .include ip/env_bias.spice
+.include ip/coil.spice
+.include benches/pad.spice
 .param ib=17u code=15
 .param bit0='code - 2*floor(code/2)'
 .param bit1='floor(code/2) - 2*floor(code/4)'
@@ -23,9 +25,14 @@ rload rfout 0 50
 
 * The stage as polar_pa wires it, with each loop opened by a probe
 xpre rfin in fb drv vdd 0 preamp
-xpa drv vb vgf d 0 pa_cascode
-xout d rfout vdd 0 out_match
+xpa drv vb vgf lx 0 pa_cascode
+xout lx rfout 0 out_match
+xdecap vdd 0 decap
+xcoil vdd lx coil
+xpad rfout 0 pad
 xbias vdd 0 ibias d0 d1 d2 d3 vgf vgs vb env_bias
+xcwg vgf 0 cparasitic c=20f
+xcwd lx 0 cparasitic c=20f
 
 * Probe: the voltage source's plus node is the injection node
 vls vgf vgs dc 0 ac 0

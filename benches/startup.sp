@@ -1,6 +1,8 @@
 * startup: supply ramp 0 to vdd in 1 us, code 15, carrier off
 .include ip/polar_pa.spice
 .include ip/env_bias.spice
+.include ip/coil.spice
+.include benches/pad.spice
 .param ib=17u
 
 vdd vdd 0 pwl(0 0 1u {vdd})
@@ -14,7 +16,9 @@ rd2 vdd d2 50
 rd3 vdd d3 50
 rload rfout 0 50
 
-xdut vdd 0 rfin rfout ibias d0 d1 d2 d3 polar_pa
+xdut vdd 0 rfin rfout lx ibias d0 d1 d2 d3 polar_pa
+xcoil vdd lx coil
+xpad rfout 0 pad
 
 .control
 set wr_singlescale

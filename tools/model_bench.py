@@ -333,6 +333,8 @@ BIAS_DECK = """\
 @INCLUDES@
 .include "@ROOT@/ip/polar_pa.spice"
 .include "@ROOT@/ip/env_bias.spice"
+.include "@ROOT@/ip/coil.spice"
+.include "@ROOT@/benches/pad.spice"
 .param vrf=0 fc=2.44g ib=17u code=0 code_to=0
 .param bit0='code - 2*floor(code/2)'
 .param bit1='floor(code/2) - 2*floor(code/4)'
@@ -360,7 +362,9 @@ vd3 c3 0 pwl(0 {vdd*bit3} 10n {vdd*bit3} 10.2n {vdd*to3} 110n {vdd*to3} 110.2n {
 rd3 c3 d3 50
 rload rfout 0 50
 
-xdut vdd 0 rfin rfout ibias d0 d1 d2 d3 polar_pa
+xdut vdd 0 rfin rfout lx ibias d0 d1 d2 d3 polar_pa
+xcoil vdd lx coil
+xpad rfout 0 pad
 
 * A code's current enters at x, so the test current does too; I_B stays at DC
 iinject 0 xdut.xbias.x dc 0 ac 1
@@ -419,6 +423,8 @@ destroy all
 CHAIN_DECK = """\
 * model chain: preamplifier, cascode pair and match, with the cascode gate and vb driven by the bench
 @INCLUDES@
+.include "@ROOT@/ip/coil.spice"
+.include "@ROOT@/benches/pad.spice"
 .param vrf=0.4 fc=2.44g vgate=@VG_FIRST@ vbias=@VB@
 
 vdd vdd 0 {vdd}
@@ -434,10 +440,13 @@ rload rfout 0 50
 * vb is env_bias's operating point at this corner, from the bench. It is a DC bias decoupled in
 * pa_cascode, and the carrier moves it by at most 5 mV in the whole stage (vb_stage_avg).
 xpre rfin in in drv vdd 0 preamp
-xpa drv vb vg d 0 pa_cascode
-xout d rfout vdd 0 out_match
+xpa drv vb vg lx 0 pa_cascode
+xout lx rfout 0 out_match
+xdecap vdd 0 decap
 xcwg vg 0 cparasitic c=20f
-xcwd d 0 cparasitic c=20f
+xcwd lx 0 cparasitic c=20f
+xcoil vdd lx coil
+xpad rfout 0 pad
 
 .control
 set wr_singlescale

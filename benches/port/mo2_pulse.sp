@@ -4,6 +4,8 @@
 .include ../../ip/preamp.spice
 .include ../../ip/pa_cascode.spice
 .include ../../ip/out_match.spice
+.include ../../ip/coil.spice
+.include ../pad.spice
 .param vrf=0.4 fc=2.44g vgate=0.8 vpa=1.2
 .option reltol=1e-4 method=gear
 .temp 27
@@ -18,8 +20,10 @@ rsrc src rfin 50
 rload rfout 0 50
 
 xpre rfin in in drv vdd 0 preamp
-xpa drv vb vg d 0 pa_cascode
-xout d rfout pa 0 out_match
+xpa drv vb vg lx 0 pa_cascode
+xout lx rfout 0 out_match
+xcoil pa lx coil
+xpad rfout 0 pad
 
 .control
 foreach vpa 1.1 1.2 1.3
