@@ -614,33 +614,90 @@ class ConductionTest(unittest.TestCase):
 
 
 class StartupTest(unittest.TestCase):
+    RAMP_END = 1e-6
 
-    def settling_table(self, folder, name, tau_fast, tau_slow, stop):
+    def record(self, folder, code, vg_op, tau_vg, tau_in, stop=8e-6, vg_end=None, names=None):
+        """vg rising to vg_end (its operating point unless given) and in to 0.6 V after the ramp."""
         t = np.linspace(0, stop, 4001)
-        ramp_end = 1e-6
-        fast = 0.85 * (1 - np.exp(-np.maximum(t - ramp_end, 0) / tau_fast)) * (t > ramp_end)
-        slow = 0.60 * (1 - np.exp(-np.maximum(t - ramp_end, 0) / tau_slow)) * (t > ramp_end)
-        return write_table(Path(folder) / name, ["time", "v(vg)", "v(in)"], t, fast, slow)
+        rise = np.maximum(t - self.RAMP_END, 0)
+        vg_end = vg_op if vg_end is None else vg_end
+        vg = vg_end * (1 - np.exp(-rise / tau_vg))
+        bias = 0.6 * (1 - np.exp(-rise / tau_in))
+        names = names or ["time", "v(xdut.vg)", "vg_op", "v(xdut.in)", "in_op"]
+        return write_table(Path(folder) / f"startup_{code}.txt", names, t, vg, np.full_like(t, vg_op), bias,
+                           np.full_like(t, 0.6))
 
-    def test_slower_signal_sets_the_figure(self):
-        # Both orders of the columns give the slower signal's time, ln(100) tau after the ramp's end
-        with tempfile.TemporaryDirectory() as folder:
-            for name, first, second in (("a.txt", 50e-9, 300e-9), ("b.txt", 300e-9, 50e-9)):
-                path = self.settling_table(folder, name, first, second, 8e-6)
-                status, out, err = run_cli("settle", path, "--start", 0.9e-6, "--name", "settle_us")
+    def run_startup(self, folder, *extra):
+        return run_cli("startup", Path(folder) / "startup_{code}.txt", "--codes", "0,15", "--start", 0.9e-6,
+                       "--name", "settle_us", *extra)
+
+    def test_slower_signal_and_code_set_the_figure(self):
+        # Each order of the slow signal and of the slow code gives ln(100) tau after the ramp's end
+        for slow_code, slow_column in ((0, "vg"), (15, "vg"), (0, "in"), (15, "in")):
+            with self.subTest(code=slow_code, column=slow_column), tempfile.TemporaryDirectory() as folder:
+                for code, vg_op in ((0, 0.45), (15, 0.84)):
+                    slow = 300e-9 if code == slow_code else 100e-9
+                    taus = (slow, 50e-9) if slow_column == "vg" else (50e-9, slow)
+                    self.record(folder, code, vg_op, *taus)
+                status, out, err = self.run_startup(folder)
                 self.assertEqual(status, 0, err)
-                expected = 0.1e-6 + 300e-9 * math.log(100)
-                self.assertAlmostEqual(figures(out)["settle_us"], expected * 1e6, delta=0.01)
+                result = figures(out)
+                self.assertAlmostEqual(result["settle_us"], (0.1e-6 + 300e-9 * math.log(100)) * 1e6, delta=0.01)
+                self.assertAlmostEqual(result[f"settle_us_{slow_code}"], result["settle_us"])
+                other = 15 - slow_code
+                self.assertAlmostEqual(result[f"settle_us_{other}"], (0.1e-6 + 100e-9 * math.log(100)) * 1e6,
+                                       delta=0.01)
+                self.assertAlmostEqual(result["lsb_mv"], 26.0, delta=0.01)
 
-    def test_unsettled_or_bad_input_fails(self):
+    def test_offset_from_the_operating_point_in_lsb(self):
+        # A wide band lets the records pass; vg at code 15 ends 0.6 LSB (15.6 mV) above its operating point
         with tempfile.TemporaryDirectory() as folder:
-            path = self.settling_table(folder, "slow.txt", 50e-9, 3e-6, 4e-6)
-            status, out, _ = run_cli("settle", path, "--start", 0.9e-6, "--name", "settle_us")
+            self.record(folder, 0, 0.45, 100e-9, 50e-9)
+            self.record(folder, 15, 0.84, 100e-9, 50e-9, vg_end=0.84 + 0.0156)
+            status, out, err = self.run_startup(folder, "--tolerance", 0.05)
+        self.assertEqual(status, 0, err)
+        result = figures(out)
+        self.assertAlmostEqual(result["op_error_lsb"], 0.6, delta=0.01)
+        self.assertAlmostEqual(result["op_error_lsb_15"], 0.6, delta=0.01)
+        self.assertLess(result["op_error_lsb_0"], 0.01)
+
+    def test_record_stuck_at_a_wrong_level_fails(self):
+        # vg settles cleanly, but to 0.35 V where the operating point is 0.842 V
+        with tempfile.TemporaryDirectory() as folder:
+            self.record(folder, 0, 0.45, 100e-9, 50e-9)
+            self.record(folder, 15, 0.842, 100e-9, 50e-9, vg_end=0.35)
+            status, out, err = self.run_startup(folder)
+        self.assertEqual((status, out), (1, ""))
+        self.assertIn("outside", err)
+
+    def test_unsettled_missing_or_bad_input_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.record(folder, 0, 0.45, 100e-9, 3e-6, stop=4e-6)
+            self.record(folder, 15, 0.84, 100e-9, 50e-9, stop=4e-6)
+            self.assertEqual(self.run_startup(folder)[:2], (1, ""))
+        with tempfile.TemporaryDirectory() as folder:
+            self.record(folder, 15, 0.84, 100e-9, 50e-9)
+            self.assertEqual(self.run_startup(folder)[:2], (1, ""))
+        with tempfile.TemporaryDirectory() as folder:
+            names = ["time", "v(xdut.vg)", "v(xdut.in)", "vg_op", "in_op"]
+            self.record(folder, 0, 0.45, 100e-9, 50e-9, names=names)
+            self.record(folder, 15, 0.84, 100e-9, 50e-9, names=names)
+            self.assertEqual(self.run_startup(folder)[:2], (1, ""))
+        with tempfile.TemporaryDirectory() as folder:
+            self.record(folder, 0, 0.84, 100e-9, 50e-9)
+            self.record(folder, 15, 0.84, 100e-9, 50e-9)
+            self.assertEqual(self.run_startup(folder)[:2], (1, ""))
+        with tempfile.TemporaryDirectory() as folder:
+            self.record(folder, 0, 0.45, 100e-9, 50e-9)
+            self.record(folder, 15, 0.84, 100e-9, 50e-9)
+            status, out, _ = run_cli("startup", Path(folder) / "startup_{code}.txt", "--codes", "0,15",
+                                     "--start", 9e-6, "--name", "settle_us")
             self.assertEqual((status, out), (1, ""))
-            path = self.settling_table(folder, "good.txt", 50e-9, 50e-9, 4e-6)
-            status, out, _ = run_cli("settle", path, "--start", 5e-6, "--name", "settle_us")
-            self.assertEqual((status, out), (1, ""))
-        status, out, _ = run_cli("settle", CASES / "garbled.txt", "--start", 0, "--name", "settle_us")
+        status, out, _ = run_cli("startup", CASES / "garbled.txt", "--codes", "0,15", "--start", 0,
+                                 "--name", "settle_us")
+        self.assertEqual((status, out), (2, ""))
+        status, out, _ = run_cli("startup", str(CASES / "garbled_{code}.txt"), "--codes", "0,15", "--start", 0,
+                                 "--name", "settle_us")
         self.assertEqual((status, out), (1, ""))
 
 

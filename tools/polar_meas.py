@@ -408,23 +408,26 @@ def settling_time(t_end, amplitude, t_step, final, tolerance):
     return float(t_end[outside[-1]] - t_step)
 
 
-def final_settling(t, v, start, tolerance):
-    """Time from start until v last leaves final +/- tolerance*|final|, final being the record's last value.
+def startup_settling(t, signal, target, start, tolerance):
+    """Time from start until signal last leaves target +/- tolerance*|target|.
 
-    The last tenth of the record must lie within a quarter of the band, or the record ends unsettled."""
-    t, v = _waveform(t, v)
+    target is the operating point of the same circuit, so a record that settles to a wrong level
+    never enters the band; a record that ends outside it has no settling time."""
+    t, signal = _waveform(t, signal)
+    target = _matching("target", target, t)
     tolerance = _positive("tolerance", tolerance)
     if not t[0] <= start < t[-1]:
         raise MeasureError(f"start {start:.4g} s lies outside the record {t[0]:.4g}..{t[-1]:.4g} s")
-    final = float(v[-1])
-    band = tolerance * abs(final)
+    level = float(target[-1])
+    if np.ptp(target) > 1e-9 * max(abs(level), 1.0):
+        raise MeasureError("the operating-point column is not constant")
+    band = tolerance * abs(level)
     if band <= 0:
-        raise MeasureError("final value is zero, so a relative band has no width")
-    tail = t >= t[-1] - 0.1 * (t[-1] - start)
-    if np.max(np.abs(v[tail] - final)) > 0.25 * band:
-        raise MeasureError("the record ends before the signal settles")
+        raise MeasureError("the operating point is zero, so a relative band has no width")
+    if abs(signal[-1] - level) > band:
+        raise MeasureError(f"the record ends at {signal[-1]:.4g}, outside {level:.4g} +/- {band:.3g}")
     after = t >= start
-    outside = np.nonzero(np.abs(v[after] - final) > band)[0]
+    outside = np.nonzero(np.abs(signal[after] - level) > band)[0]
     if outside.size == 0:
         return 0.0
     return float(t[after][outside[-1]] - start)
@@ -504,16 +507,48 @@ def drain_figures(path, freq, cycles):
             ("conduction_deg", _in_file(path, conduction_deg, t, current, freq, cycles))]
 
 
-def run_settle(args):
-    table = read_table(args.file)
-    if len(table) < 2:
-        raise MeasureError(f"{args.file}: expected time and at least one signal column")
-    t, *signals = table.values()
-    names = list(table)[1:]
-    figures = []
-    for name, v in zip(names, signals):
-        figures.append(_in_file(f"{args.file} ({name})", final_settling, t, v, args.start, args.tolerance))
-    return [(args.name, max(figures) / args.unit)]
+def _startup_pairs(path):
+    """time and (name, signal, operating point) for each signal column followed by its <name>_op column."""
+    table = read_table(path)
+    names = list(table)
+    if len(names) < 3 or len(names) % 2 == 0:
+        raise MeasureError(f"{path}: expected time and pairs of signal and operating-point columns, "
+                           f"found {' '.join(names)}")
+    pairs = []
+    for index in range(1, len(names), 2):
+        signal, target = names[index], names[index + 1]
+        if not target.endswith("_op") or signal.endswith("_op"):
+            raise MeasureError(f"{path}: column '{signal}' must be followed by its operating point "
+                               f"(a name ending in _op), found '{target}'")
+        pairs.append((signal, table[signal], table[target]))
+    return table[names[0]], pairs
+
+
+def run_startup(args):
+    files = _expected_files(args.pattern, args.codes)
+    if len(files) < 2:
+        raise UsageError("the LSB needs at least two codes")
+    records = {code: _startup_pairs(path) for code, path in files}
+
+    widths = {len(pairs) for _, pairs in records.values()}
+    if len(widths) != 1:
+        raise MeasureError("the files hold different numbers of signals")
+    low, high = min(records), max(records)
+    lsb = (records[high][1][0][2][-1] - records[low][1][0][2][-1]) / (high - low)
+    if lsb == 0:
+        raise MeasureError(f"the first signal's operating point is the same at codes {low} and {high}")
+
+    settles, errors, figures = [], [], []
+    for code, path in files:
+        t, pairs = records[code]
+        code_settle = max(_in_file(f"{path} ({name})", startup_settling, t, signal, target, args.start,
+                                   args.tolerance) for name, signal, target in pairs)
+        _, signal, target = pairs[0]
+        error = abs(signal[-1] - target[-1]) / abs(lsb)
+        figures += [(f"{args.name}_{code}", code_settle / args.unit), (f"op_error_lsb_{code}", error)]
+        settles.append(code_settle / args.unit)
+        errors.append(error)
+    return [(args.name, max(settles)), ("op_error_lsb", max(errors)), ("lsb_mv", abs(lsb) * 1e3)] + figures
 
 
 def run_codes(args):
@@ -723,16 +758,23 @@ def build_parser():
                            "(the part of the period with the current above 5% of its peak)")
     pout.set_defaults(run=run_pout)
 
-    settle = commands.add_parser("settle", help="settling of DC signals to their final values",
-                                 description="FILE holds time and one or more signals. Prints, under NAME, the "
-                                             "longest time from START until a signal last leaves its final "
-                                             "value +/- TOLERANCE (relative), in UNIT seconds.")
-    settle.add_argument("file", metavar="FILE")
-    settle.add_argument("--start", type=_time, required=True, help="time from which settling counts (s)")
-    settle.add_argument("--tolerance", type=_positive_number, default=0.01, help="relative band, 0.01 by default")
-    settle.add_argument("--name", type=_figure_name, required=True, help="exact figure name")
-    settle.add_argument("--unit", type=_positive_number, default=1e-6, help="unit of the figure (s), 1e-6 by default")
-    settle.set_defaults(run=run_settle)
+    startup = commands.add_parser("startup", help="start-up of DC signals against their operating points",
+                                  description="Each file holds time and, for one code, pairs of a signal and "
+                                              "its operating point at the same corner (a column named "
+                                              "<name>_op). Prints, under NAME, the longest time from START "
+                                              "until a signal last leaves its operating point +/- TOLERANCE "
+                                              "(relative), in UNIT seconds, NAME_<code> per code, and "
+                                              "op_error_lsb, the largest difference between the first "
+                                              "signal's last value and its operating point, in LSB of that "
+                                              "signal's operating points between the lowest and highest "
+                                              "code given. A record that ends outside the band fails.")
+    startup.add_argument("pattern", metavar="FILE_PATTERN", help="file name with {code}, e.g. run/startup_{code}.txt")
+    startup.add_argument("--codes", type=_code_set, required=True, help="codes whose files must all be there, e.g. 0,15")
+    startup.add_argument("--start", type=_time, required=True, help="time from which settling counts (s)")
+    startup.add_argument("--tolerance", type=_positive_number, default=0.01, help="relative band, 0.01 by default")
+    startup.add_argument("--name", type=_figure_name, required=True, help="exact figure name")
+    startup.add_argument("--unit", type=_positive_number, default=1e-6, help="unit of the figure (s), 1e-6 by default")
+    startup.set_defaults(run=run_startup)
 
     codes = commands.add_parser("codes", help="amplitude, INL and AM-PM over the amplitude codes",
                                 description="Each file holds time and the load voltage for one code. Prints "
