@@ -1,11 +1,14 @@
 """Known-answer tests of tools/merge_fingers.py."""
 
+import contextlib
+import io
 import sys
 import tempfile
 import unittest
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "tools"))
 
 import merge_fingers  # noqa: E402
@@ -81,6 +84,111 @@ class MergeTest(unittest.TestCase):
             empty.write_text("* nothing\n")
             self.assertEqual(merge_fingers.main([str(empty), str(target)]), 1)
             self.assertEqual(merge_fingers.main([str(Path(folder, "missing.spice")), str(target)]), 1)
+
+
+def merged_rc(name, reverse=False):
+    lines = (CASES / name).read_text().splitlines()
+    if reverse:
+        # Elements between .subckt and .ends in the opposite order
+        lines = lines[:2] + lines[2:-1][::-1] + lines[-1:]
+    out, _ = merge_fingers.merge_rc(lines)
+    return out
+
+
+def arms(lines):
+    """Arm resistors as {(node, centre): ohm}."""
+    return {tuple(line.split()[1:3]): float(line.split()[3]) for line in lines if line.startswith("Rw")}
+
+
+def nodes(lines, name):
+    return next(line for line in lines if line.split()[:1] == [name]).split()[1:5]
+
+
+class WiringResistanceTest(unittest.TestCase):
+
+    def test_chain(self):
+        lines = merged_rc("rc_chain.spice")
+        # a --10-- cap --30-- drain: the centre sits on the cap, the drain's arm is the 30 ohm behind it
+        self.assertEqual(set(arms(lines)), {("a", "a__centre"), ("a__X0_d", "a__centre")})
+        self.assertAlmostEqual(arms(lines)[("a", "a__centre")], 10, places=6)
+        self.assertAlmostEqual(arms(lines)[("a__X0_d", "a__centre")], 30, places=6)
+        self.assertEqual(nodes(lines, "X1")[:2], ["a__centre", "s"])
+        self.assertEqual(nodes(lines, "X0"), ["a__X0_d", "g", "s", "s"])
+
+    def test_chain_of_two_groups(self):
+        text = (CASES / "rc_chain.spice").read_text().replace("X1 a__1 s cap_cmim l=10u w=10u\n", "")
+        found = arms(merge_fingers.merge_rc(text.splitlines())[0])
+        # Port and drain share the 40 ohm between them, with the wiring capacitance in the middle
+        self.assertEqual(set(found), {("a", "a__centre"), ("a__X0_d", "a__centre")})
+        for ohm in found.values():
+            self.assertAlmostEqual(ohm, 20, places=6)
+
+    def test_capacitance_on_centres(self):
+        caps = {tuple(line.split()[1:3]): float(line.split()[3]) for line in merged_rc("rc_chain.spice")
+                if line.startswith("Cw")}
+        # Both pieces' 1 and 2 fF to g are summed; 5 fF between pieces of one net is dropped
+        self.assertEqual(set(caps), {("a__centre", "g"), ("a__centre", "s")})
+        self.assertAlmostEqual(caps[("a__centre", "g")], 3e-15, delta=1e-21)
+        self.assertAlmostEqual(caps[("a__centre", "s")], 4e-15, delta=1e-21)
+
+    def test_port_without_resistance(self):
+        lines = merged_rc("rc_chain.spice")
+        # g and s have no wire resistor: the gate, source and bulk stay on the ports
+        self.assertFalse([line for line in lines if line.startswith("Rw") and ("g" in line.split() or "s" in line.split())])
+        self.assertFalse([line for line in lines if "g__" in line or "s__" in line])
+
+    def test_fingers_in_parallel(self):
+        lines = merged_rc("rc_pair.spice")
+        # Two fingers of 100 ohm each, one of them drawn the other way round, feed one merged drain
+        self.assertEqual(nodes(lines, "X0"), ["b__X0_d", "g", "s", "s"])
+        self.assertEqual(dict(field.split("=") for field in
+                              next(line for line in lines if line.startswith("X0 ")).split()[6:])["ng"], "2")
+        self.assertFalse(any(line.startswith("X1 ") for line in lines))
+        self.assertAlmostEqual(arms(lines)[("b__X0_d", "b__centre")], 50, places=6)
+        self.assertAlmostEqual(arms(lines)[("b", "b__centre")], 10, places=6)
+        self.assertAlmostEqual(arms(lines)[("b__X2_1", "b__centre")], 20, places=6)
+
+    def test_unequal_arms_in_both_orders(self):
+        # A delta of 10, 20 and 30 ohm between the port and two plates is a Y of 5, 3.33 and 10
+        expected = {("n", "n__centre"): 5.0, ("n__X1_1", "n__centre"): 10 / 3, ("n__X2_1", "n__centre"): 10.0}
+        for reverse in (False, True):
+            with self.subTest(reverse=reverse):
+                found = arms(merged_rc("rc_delta.spice", reverse))
+                self.assertEqual(set(found), set(expected))
+                for key, ohm in expected.items():
+                    self.assertAlmostEqual(found[key], ohm, delta=1e-4)
+
+    def test_bad_rc_netlists_fail(self):
+        chain = (CASES / "rc_chain.spice").read_text()
+        cases = {
+            "garbled value": (CASES / "rc_garbled.spice").read_text(),
+            "no value": chain.replace("Rw1 a__1 a__2 30", "Rw1 a__1 a__2"),
+            "negative": chain.replace("Rw1 a__1 a__2 30", "Rw1 a__1 a__2 -30"),
+            "two nets": chain.replace("Rw1 a__1 a__2 30", "Rw1 a__1 g__2 30"),
+            "cut net": chain.replace("Rw1 a__1 a__2 30\n", ""),
+            "no wire resistor": NETLIST,
+            "unknown element": chain.replace("Rw0 a a__1 10", "Rw0 a a__1 10\nQ0 a g s npn13G2"),
+        }
+        for name, text in cases.items():
+            with self.subTest(case=name):
+                with self.assertRaises(merge_fingers.NetlistError):
+                    merge_fingers.merge_rc(text.splitlines())
+
+    def test_command_line(self):
+        with tempfile.TemporaryDirectory() as folder:
+            target = Path(folder, "chain.spice")
+            with contextlib.redirect_stdout(io.StringIO()):
+                self.assertEqual(merge_fingers.main(["--rc", str(CASES / "rc_chain.spice"), str(target)]), 0)
+            self.assertIn("a__X0_d a__centre 30", target.read_text())
+            for args, says in ((["--rc", str(CASES / "rc_garbled.spice")], "'3O' is not a number"),
+                               (["--rc", str(CASES / "missing.spice")], "cannot be read"),
+                               ([str(CASES / "rc_chain.spice")], "without --rc")):
+                with self.subTest(args=args):
+                    error = io.StringIO()
+                    with contextlib.redirect_stderr(error):
+                        self.assertEqual(merge_fingers.main(args + [str(Path(folder, "out.spice"))]), 1)
+                    self.assertIn(says, error.getvalue())
+            self.assertFalse(Path(folder, "out.spice").exists())
 
 
 if __name__ == "__main__":
