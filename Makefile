@@ -24,11 +24,14 @@ unit:
 gds:
 	$(PYTHON) layout/core.py $(LEAVES) --out build/gds
 
-# Magic's extraction of each leaf, with its fingers merged back into multi-finger devices
+# Magic's extraction of each leaf, with its fingers merged back into multi-finger devices. The
+# carrier leaves are extracted with wiring resistance, which the merge keeps as one star a net.
+CARRIER_LEAVES := pa_cascode
 extract: gds
 	@for leaf in $(LEAVES); do \
+	  case " $(CARRIER_LEAVES) " in *" $$leaf "*) wires=--rc;; *) wires=;; esac; \
 	  signoff extract signoff/$$leaf.toml || exit 1; \
-	  $(PYTHON) tools/merge_fingers.py build/extracted/$$leaf.spice build/merged/$$leaf.spice || exit 1; \
+	  $(PYTHON) tools/merge_fingers.py $$wires build/extracted/$$leaf.spice build/merged/$$leaf.spice || exit 1; \
 	done
 
 # One whole sign-off run on each configuration; the open list is printed first
