@@ -53,6 +53,13 @@ meas tran rail_min min rail from=10n to=20n
 let ripple_mv = (rail_max - rail_min)*1e3
 echo "rail_ripple_mv = $&ripple_mv"
 
+* cascode gate against the die's vss, peak to peak
+let vg_die = v(xdut.vg) - v(vss_die)
+meas tran vg_max max vg_die from=10n to=20n
+meas tran vg_min min vg_die from=10n to=20n
+let vg_ripple_mv = (vg_max - vg_min)*1e3
+echo "vg_ripple_mv = $&vg_ripple_mv"
+
 * Stress of every carrier-path device, magnitudes against the die rails: the
 * preamplifier's NMOS and PMOS, M_O1 and M_O2. The bulks sit on the rails.
 let vdie = v(vdd_die)
