@@ -23,6 +23,14 @@ Cw0 d s 1.5e-15
 .ends cell
 """
 
+CAPS = """* caps, extracted by Magic
+.subckt caps a b vss
+X0 a b cap_cmim l=20.3u w=20.3u
+X1 a b cap_cmim l=57u w=57u
+Cw0 a vss 3.5e-15
+.ends caps
+"""
+
 
 def device(lines, name):
     fields = next(line for line in lines if line.split()[:1] == [name]).split()
@@ -77,6 +85,14 @@ class MergeTest(unittest.TestCase):
             target = Path(folder, "merged", "cell.spice")
             self.assertEqual(merge_fingers.main([str(source), str(target)]), 0)
             self.assertIn("ng=4", target.read_text())
+            # A leaf of MIM capacitors alone passes unchanged
+            caps = Path(folder, "caps.spice")
+            caps.write_text(CAPS)
+            self.assertEqual(merge_fingers.main([str(caps), str(target)]), 0)
+            self.assertEqual(target.read_text().splitlines()[1:], CAPS.splitlines())
+            wiring = Path(folder, "wiring.spice")
+            wiring.write_text(".subckt cell a b\nCw0 a b 1e-15\n.ends cell\n")
+            self.assertEqual(merge_fingers.main([str(wiring), str(target)]), 1)
             empty = Path(folder, "empty.spice")
             empty.write_text("* nothing\n")
             self.assertEqual(merge_fingers.main([str(empty), str(target)]), 1)

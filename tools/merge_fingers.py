@@ -111,13 +111,15 @@ def main(argv=None):
     except NetlistError as error:
         print(f"merge_fingers.py: {args.source}: {error}", file=sys.stderr)
         return 1
-    if before == 0:
-        print(f"merge_fingers.py: {args.source}: no MOS device found", file=sys.stderr)
+    # A leaf of capacitors alone has no MOS to merge, but a netlist without any instance is not a leaf
+    devices = sum(1 for line in lines if line[:1] in "xX")
+    if devices == 0:
+        print(f"merge_fingers.py: {args.source}: no device found", file=sys.stderr)
         return 1
     Path(args.target).parent.mkdir(parents=True, exist_ok=True)
     Path(args.target).write_text("\n".join([f"* merged by tools/merge_fingers.py from {Path(args.source).name}"]
                                            + merged) + "\n", encoding="ascii")
-    print(f"{args.source}: {before} devices merged into {after}")
+    print(f"{args.source}: {before} MOS devices merged into {after}, {devices - before} other devices kept")
     return 0
 
 
