@@ -951,8 +951,73 @@ def draw_pa_cascode(leaf):
     leaf.rect("Metal5", tab_x - 0.5, ring_top - 0.85, tab_x + 0.5, caps_y)
 
 
+def _stack(leaf, bottom, top, x1, y1, x2, y2):
+    """Via stack from bottom to top over the box, with every metal between drawn over the whole box.
+
+    The kit's via_stack draws its inner pads at minimum size, under the metals' minimum area."""
+    leaf.via(bottom, top, x1, y1, x2, y2)
+    for layer in METALS[METALS.index(bottom):METALS.index(top) + 1]:
+        leaf.rect(layer, x1, y1, x2, y2)
+
+
+# Sizes of decap: four MIM squares as in ip/decap.spice
+DECAP_SIDE = 57
+DECAP_GAP = 1.2          # the bottom plates' 0.6 um margins meet
+DECAP_TAP = 1.0
+
+
+def draw_decap(leaf):
+    cap = leaf.pcell("cmim", w=f"{DECAP_SIDE:g}u", l=f"{DECAP_SIDE:g}u")
+    step = DECAP_SIDE + DECAP_GAP
+    for column in range(2):
+        for row in range(2):
+            leaf.place(cap, column * step, row * step)
+    right = step + DECAP_SIDE
+
+    # vdd on the top plates, joined over the gaps, which are narrower than TopMetal1's spacing
+    leaf.rect("TopMetal1", 0.15, 0.15, right - 0.15, right - 0.15)
+    leaf.label("vdd", "TopMetal1", 0.15, right - 3.15, 3.15, right - 0.15)
+
+    # vss on the bottom plates and a substrate tie along the lower edge
+    tap_y = -0.6 - 0.3 - DECAP_TAP
+    leaf.rect("Metal5", -0.6, tap_y, right + 0.6, right + 0.6)
+    leaf.place(leaf.pcell("ptap1", w=f"{right + 1.2:.2f}u", l=f"{DECAP_TAP:g}u"), -0.6, tap_y)
+    leaf.rect("Metal1", -0.6, tap_y, right + 0.6, tap_y + DECAP_TAP)
+    for index in range(8):
+        x = round(index * (right - 3.0) / 7, 1)
+        _stack(leaf, "Metal1", "Metal5", x, tap_y + 0.1, x + 3.0, tap_y + DECAP_TAP - 0.1)
+    leaf.label("vss", "Metal1", -0.6, tap_y, 2.4, tap_y + DECAP_TAP)
+
+
+# Sizes of out_match: the series MIM as in ip/out_match.spice
+MATCH_SIDE = 20.3
+MATCH_TAP = 1.0
+
+
+def draw_out_match(leaf):
+    leaf.place(leaf.pcell("cmim", w=f"{MATCH_SIDE:g}u", l=f"{MATCH_SIDE:g}u"), 0, 0)
+    middle = MATCH_SIDE / 2
+
+    # d on the top plate, brought down to Metal2 on the left
+    d_x = -0.6 - 0.21 - 0.83
+    half = _pa_cascode_plate_via(leaf, "Metal2", d_x, middle)
+    leaf.rect("TopMetal1", d_x, middle - half, 1.0, middle + half)
+    leaf.label("d", "Metal2", d_x - 0.5, middle - 0.5, d_x + 0.5, middle + 0.5)
+
+    # rfout on the bottom plate, out to Metal2 on the right
+    out_x = MATCH_SIDE + 0.6
+    leaf.rect("Metal5", MATCH_SIDE, middle - 1.5, out_x + 2.0, middle + 1.5)
+    _stack(leaf, "Metal2", "Metal5", out_x + 0.3, middle - 1.4, out_x + 1.9, middle + 1.4)
+    leaf.label("rfout", "Metal2", out_x + 0.3, middle - 1.4, out_x + 1.9, middle + 1.4)
+
+    # vss: substrate tie below the plate
+    tap_y = -0.6 - 0.6 - MATCH_TAP
+    leaf.place(leaf.pcell("ptap1", w=f"{MATCH_SIDE + 1.2:.2f}u", l=f"{MATCH_TAP:g}u"), -0.6, tap_y)
+    leaf.label("vss", "Metal1", -0.6, tap_y, MATCH_SIDE + 0.6, tap_y + MATCH_TAP)
+
+
 DRAWERS = {"env_dac": draw_env_dac, "fb_pair": draw_fb_pair, "lvl_shift": draw_lvl_shift,
-           "pa_cascode": draw_pa_cascode}
+           "pa_cascode": draw_pa_cascode, "out_match": draw_out_match, "decap": draw_decap}
 
 
 def main(argv=None):
