@@ -901,10 +901,17 @@ def draw_pa_cascode(leaf):
     leaf.rect("Metal4", ring_right - 0.8, vss_bus[0] + 0.3, ring_right, vss_bus[1] - 0.3)
     _pa_cascode_vias(leaf, ["Via3", "Via4"], ring_right - 0.8, vss_bus[0] + 0.3, ring_right, vss_bus[1] - 0.3)
 
-    # M_O1 gate out to the left on Metal2, past the bias resistor's lower end to Cc's lower plate
-    g1_via = (-0.9, -0.4)
-    leaf.rect("Metal1", g1_via[0], g1_y - 0.08, 0.5, g1_y + 0.08)
-    leaf.via("Metal1", "Metal2", g1_via[0], g1_y - 0.1, g1_via[1], g1_y + 0.1)
+    # M_O1 gate: a Metal1 strap over the whole poly bar, as wide as the vss bus and the strips allow.
+    # A Metal3 strap joined between the source wires cut the feed to 3.7 ohm but added 27 fF on g1.
+    g1_low, g1_high = vss_bus[1] + 0.21, mo1_y - 0.18
+    feed = (-1.2, -0.2)
+    leaf.rect("Metal1", feed[0], g1_low, 0.15 + MO1_NG * 0.51 + 0.3, g1_high)
+
+    # feed left of M_O1 on three metals, then on Metal2 and Metal3 past the bias resistor's lower end
+    # to Cc's lower plate
+    for layer in ("Metal1", "Metal2", "Metal3"):
+        leaf.rect(layer, feed[0], g1_low, feed[1], mo1_y + 1.8)
+    _pa_cascode_vias(leaf, ["Via1", "Via2"], feed[0], g1_low, feed[1], mo1_y + 1.8)
     rb_x = ring_left - 1.4
     rb_y = g1_y + 0.28
     leaf.place(leaf.pcell("rppd", w=f"{RB_W:g}u", l=f"{RB_L:g}u", b="0"), rb_x, rb_y)
@@ -913,9 +920,10 @@ def draw_pa_cascode(leaf):
     vb_half = _pa_cascode_plate_via(leaf, "Metal1", vb_x, vb_y)
     cc_x = vb_x - vb_half - CAP_GAP - CC_SIDE
     g1_stack = cc_x + CC_SIDE + 1.0
-    leaf.rect("Metal2", g1_stack - 0.35, g1_y - 0.25, g1_via[1], g1_y + 0.25)
-    leaf.via("Metal2", "Metal5", g1_stack - 0.35, g1_y - 0.35, g1_stack + 0.35, g1_y + 0.35)
-    leaf.rect("Metal5", cc_x + CC_SIDE, g1_y - 0.5, g1_stack + 0.35, g1_y + 0.5)
+    for layer in ("Metal2", "Metal3"):
+        leaf.rect(layer, g1_stack - 0.35, g1_low, feed[1], g1_low + 1.0)
+    _stack(leaf, "Metal2", "Metal5", g1_stack - 0.35, g1_low, g1_stack + 0.65, g1_low + 1.0)
+    leaf.rect("Metal5", cc_x + CC_SIDE, g1_low, g1_stack + 0.65, g1_low + 1.0)
 
     # Cc, its upper plate brought down to drv on the left
     leaf.place(leaf.pcell("cmim", w=f"{CC_SIDE:g}u", l=f"{CC_SIDE:g}u"), cc_x, vss_bus[0])
