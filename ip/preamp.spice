@@ -25,7 +25,4 @@ xcpb pb vdd cap_cmim w=14u l=14u
 
 * PMOS gate bias, 20 kohm, corner near 11 MHz with 0.73 pF
 xrb pb gp vss rppd w=0.5u l=38u b=0
-
-* wire load estimate
-xcwire out vss cparasitic c=20f
 .ends preamp

@@ -1024,8 +1024,186 @@ def draw_out_match(leaf):
     leaf.label("vss", "Metal1", -0.6, tap_y, MATCH_SIDE + 0.6, tap_y + MATCH_TAP)
 
 
+# Sizes of preamp, as in ip/preamp.spice (um)
+PRE_FINGER = 2.0
+PRE_MN_FINGERS = 16         # 32 um
+PRE_MP_FINGERS = 40         # 80 um
+PRE_MPR_FINGERS = 2         # 4 um
+PRE_LENGTH = 0.13
+PRE_CINN = 14               # input coupling to the NMOS gate
+PRE_CINP = 22               # input coupling to the PMOS gate
+PRE_CPB = 14                # reference decoupling
+PRE_RFB = 38                # NMOS self-bias, 20 kohm
+PRE_RREF = 60               # reference, 31 kohm
+PRE_RB = 38                 # PMOS gate bias, 20 kohm
+PRE_R_W = 0.5
+
+# Heights of the device stack, bottom to top (um)
+PRE_VSS_BUS = (0.0, 1.5)
+PRE_MN_Y = 2.8
+PRE_OUT_BUS = (5.0, 6.2)
+PRE_MP_Y = 6.5
+PRE_VDD_BUS = (9.8, 11.3)
+PRE_CAPS_Y = 12.6
+PRE_ROWS = (-1.3, -2.8, -4.3)   # resistor bodies' lower edges: rref, rfb, rb
+
+
+def _pre_strips(leaf, kind, fingers, x, y, even_to=None, odd_to=None):
+    """A kit MOS of PRE_FINGER fingers with its Activ's lower left corner at (x, y).
+
+    Strips sent somewhere get a column of Via1 and a Metal2 wire to that height. Returns the strip
+    and gate x positions."""
+    leaf.place(leaf.pcell(kind, w=f"{fingers * PRE_FINGER:g}u", l=f"{PRE_LENGTH:g}u", ng=str(fingers)), x, y)
+    size, pitch = 0.19, 0.41
+    vias = int((PRE_FINGER - 0.29) / pitch) + 1
+    column = vias * pitch - (pitch - size)
+    bottom = y + (PRE_FINGER - column) / 2
+    strips = [x + 0.15 + index * 0.51 for index in range(fingers + 1)]
+    for index, centre in enumerate(strips):
+        target = even_to if index % 2 == 0 else odd_to
+        if target is None:
+            continue
+        for row in range(vias):
+            low = bottom + row * pitch
+            leaf.rect("Via1", centre - size / 2, low, centre + size / 2, low + size)
+        leaf.rect("Metal1", centre - 0.105, bottom - 0.05, centre + 0.105, bottom + column + 0.05)
+        leaf.rect("Metal2", centre - 0.1, min(bottom - 0.05, target), centre + 0.1,
+                  max(bottom + column + 0.05, target))
+    gates = [x + 0.34 + index * 0.51 for index in range(fingers)]
+    return strips, gates
+
+
+def _pre_gate(leaf, gates, edge, side):
+    """Contacted poly bar joining the gates beyond one Activ edge, under a wide Metal1 strap.
+
+    Gives the strap's span (bottom, top)."""
+    sign = 1 if side == "top" else -1
+    near, far = edge + sign * 0.4, edge + sign * 0.7
+    for gate in gates:
+        leaf.rect("GatPoly", gate, edge, gate + PRE_LENGTH, far)
+    leaf.via("GatPoly", "Metal1", gates[0], near, gates[-1] + PRE_LENGTH, far)
+    strap = sorted((edge + sign * 0.25, edge + sign * 1.0))
+    leaf.rect("Metal1", gates[0], strap[0], gates[-1] + PRE_LENGTH, strap[1])
+    return strap
+
+
+def _pre_resistor(leaf, length, x, y):
+    """rppd lying along x with its body's lower left corner at (x, y); gives the heads' centres."""
+    cell = leaf.pcell("rppd", w=f"{PRE_R_W:g}u", l=f"{length:g}u", b="0")
+    leaf.place(cell, x, y + PRE_R_W, rotation=270)
+    middle = y + PRE_R_W / 2
+    return (x - 0.28, middle), (x + length + 0.28, middle)
+
+
+def _pre_odd(x, fingers):
+    """x of the odd strips of a PRE_FINGER device at x, where a gate feed fits between two source wires."""
+    return [x + 0.15 + index * 0.51 for index in range(1, fingers + 1, 2)]
+
+
+
+def _pre_middle(span):
+    return (span[0] + span[1]) / 2
+
+
+def draw_preamp(leaf):
+    mn_x = mp_x = 1.0
+    mpr_x = 23.0
+
+    # Inverter: NMOS sources down to vss, PMOS sources up to vdd, drains to the out bus between them
+    vss, out, vdd = (_pre_middle(bus) for bus in (PRE_VSS_BUS, PRE_OUT_BUS, PRE_VDD_BUS))
+    _, mn_gates = _pre_strips(leaf, "nmos", PRE_MN_FINGERS, mn_x, PRE_MN_Y, vss, out)
+    mp_strips, mp_gates = _pre_strips(leaf, "pmos", PRE_MP_FINGERS, mp_x, PRE_MP_Y, vdd, out)
+    mn_strap = _pre_gate(leaf, mn_gates, PRE_MN_Y, "bottom")
+    mp_top = PRE_MP_Y + PRE_FINGER
+    mp_strap = _pre_gate(leaf, mp_gates, mp_top, "top")
+
+    # Reference diode beside the PMOS: drain strip up into its own gate strap
+    mpr_strips, mpr_gates = _pre_strips(leaf, "pmos", PRE_MPR_FINGERS, mpr_x, PRE_MP_Y, vdd)
+    mpr_strap = _pre_gate(leaf, mpr_gates, mp_top, "top")
+    leaf.rect("Metal1", mpr_strips[1] - 0.08, mp_top - 0.1, mpr_strips[1] + 0.08, mpr_strap[0] + 0.1)
+
+    # Resistor rows under the vss bus
+    rref_vss, rref_pb = _pre_resistor(leaf, PRE_RREF, 0.6, PRE_ROWS[0])
+    rfb_out, rfb_fb = _pre_resistor(leaf, PRE_RFB, 1.0, PRE_ROWS[1])
+    rb_gp, rb_pb = _pre_resistor(leaf, PRE_RB, 22.0, PRE_ROWS[2])
+
+    # vss bus on a substrate tie, rref's lower end up into it
+    right = mpr_x + 2.0
+    leaf.place(leaf.pcell("ptap1", w=f"{right - 0.4:.2f}u", l="1u"), 0.2, PRE_VSS_BUS[0] + 0.25)
+    for layer in ("Metal1", "Metal2"):
+        leaf.rect(layer, 0, PRE_VSS_BUS[0], right, PRE_VSS_BUS[1])
+    _pa_cascode_vias(leaf, ["Via1"], 0, PRE_VSS_BUS[0], right, PRE_VSS_BUS[1])
+    leaf.rect("Metal1", rref_vss[0] - 0.15, rref_vss[1] - 0.23, rref_vss[0] + 0.15, PRE_VSS_BUS[0])
+    leaf.label("vss", "Metal1", 0, PRE_VSS_BUS[0], 3.0, PRE_VSS_BUS[1])
+
+    # vdd bus on a well tie, out to cpb's lower plate
+    cpb_x = 41.0
+    vdd_right = cpb_x + 4.0
+    leaf.place(leaf.pcell("ntap1", w=f"{right - 1.4:.2f}u", l="1u"), 1.0, PRE_VDD_BUS[0] + 0.25)
+    for layer in ("Metal1", "Metal2"):
+        leaf.rect(layer, 0, PRE_VDD_BUS[0], vdd_right, PRE_VDD_BUS[1])
+    _pa_cascode_vias(leaf, ["Via1"], 0, PRE_VDD_BUS[0], right, PRE_VDD_BUS[1])
+    leaf.rect("NWell", 0.5, PRE_MP_Y - 0.31, right, PRE_VDD_BUS[1] + 0.3)
+    leaf.label("vdd", "Metal1", 0, PRE_VDD_BUS[0], 3.0, PRE_VDD_BUS[1])
+    leaf.rect("Metal5", cpb_x - 0.6, PRE_VDD_BUS[0], vdd_right, PRE_CAPS_Y)
+    _stack(leaf, "Metal2", "Metal5", cpb_x, PRE_VDD_BUS[0] + 0.1, vdd_right - 0.5, PRE_VDD_BUS[1] - 0.1)
+
+    # out bus on Metal2 and Metal3, down the left edge to rfb on Metal3
+    out_x = rfb_out[0]
+    out_right = mp_strips[-1] + 0.1
+    for layer in ("Metal2", "Metal3"):
+        leaf.rect(layer, out_x - 0.3, PRE_OUT_BUS[0], out_right, PRE_OUT_BUS[1])
+    _pa_cascode_vias(leaf, ["Via2"], mn_x, PRE_OUT_BUS[0], out_right, PRE_OUT_BUS[1])
+    _stack(leaf, "Metal1", "Metal3", out_x - 0.2, rfb_out[1] - 0.25, out_x + 0.2, rfb_out[1] + 0.25)
+    leaf.rect("Metal3", out_x - 0.3, rfb_out[1] - 0.25, out_x + 0.3, PRE_OUT_BUS[1])
+    leaf.label("out", "Metal2", out_right - 3.0, PRE_OUT_BUS[0], out_right, PRE_OUT_BUS[1])
+    leaf.label("fb", "Metal1", rfb_fb[0] - 0.15, rfb_fb[1] - 0.23, rfb_fb[0] + 0.15, rfb_fb[1] + 0.23)
+
+    # Input caps: rfin on both top plates, in and gp on the lower plates
+    cinn_x = 0.6
+    cinp_x = cinn_x + PRE_CINN + 2.2
+    leaf.place(leaf.pcell("cmim", w=f"{PRE_CINN:g}u", l=f"{PRE_CINN:g}u"), cinn_x, PRE_CAPS_Y)
+    leaf.place(leaf.pcell("cmim", w=f"{PRE_CINP:g}u", l=f"{PRE_CINP:g}u"), cinp_x, PRE_CAPS_Y)
+    leaf.place(leaf.pcell("cmim", w=f"{PRE_CPB:g}u", l=f"{PRE_CPB:g}u"), cpb_x, PRE_CAPS_Y)
+    rfin_y = PRE_CAPS_Y + PRE_CINN / 2
+    leaf.rect("TopMetal1", cinn_x + PRE_CINN - 1.0, rfin_y - 2.0, cinp_x + 1.0, rfin_y + 2.0)
+    rfin_x = cinn_x - 0.6 - 0.21 - 0.83
+    half = _pa_cascode_plate_via(leaf, "Metal2", rfin_x, rfin_y)
+    leaf.rect("TopMetal1", rfin_x, rfin_y - half, cinn_x + 1.0, rfin_y + half)
+    leaf.label("rfin", "Metal2", rfin_x - 0.5, rfin_y - 0.5, rfin_x + 0.5, rfin_y + 0.5)
+
+    # in: a Metal5 lane from the NMOS strap up into cinn's lower plate, fed at two fingers
+    lane = (4.2, 6.3)
+    feeds = [strip for strip in _pre_odd(mn_x, PRE_MN_FINGERS) if lane[0] + 0.2 < strip < lane[1] - 0.2]
+    for strip in feeds:
+        _stack(leaf, "Metal1", "Metal5", strip - 0.145, mn_strap[0] + 0.05, strip + 0.145, mn_strap[1] - 0.05)
+    leaf.rect("Metal5", lane[0], mn_strap[0] + 0.05, lane[1], PRE_CAPS_Y - 0.5)
+    leaf.label("in", "Metal1", mn_gates[0], mn_strap[0], mn_gates[0] + 1.5, mn_strap[1])
+
+    # gp: a Metal5 riser from rb's lower end past the PMOS strap into cinp's lower plate
+    riser = (19.7, 22.0)
+    feeds = [strip for strip in _pre_odd(mp_x, PRE_MP_FINGERS) if riser[0] + 0.2 < strip < riser[1] - 0.2]
+    for strip in feeds:
+        _stack(leaf, "Metal1", "Metal5", strip - 0.145, mp_strap[0] + 0.05, strip + 0.145, mp_strap[1] - 0.05)
+    _stack(leaf, "Metal1", "Metal5", rb_gp[0] - 0.2, rb_gp[1] - 0.25, rb_gp[0] + 0.2, rb_gp[1] + 0.25)
+    leaf.rect("Metal5", riser[0], rb_gp[1] - 0.25, riser[1], PRE_CAPS_Y - 0.5)
+
+    # pb: the diode's strap over to a plate via under cpb, and down to rref and rb
+    pb_x = cpb_x + 10.0
+    pb_y = _pre_middle(mpr_strap)
+    leaf.rect("Metal1", mpr_gates[0], mpr_strap[0], pb_x, mpr_strap[1])
+    half = _pa_cascode_plate_via(leaf, "Metal1", pb_x, pb_y)
+    leaf.rect("TopMetal1", pb_x - half, pb_y, pb_x + half, PRE_CAPS_Y + 1.0)
+    column = (rb_pb[0] - 0.3, rref_pb[0] + 0.3)
+    for head in (rref_pb, rb_pb):
+        leaf.via("Metal1", "Metal2", head[0] - 0.1, head[1] - 0.1, head[0] + 0.1, head[1] + 0.1)
+    leaf.rect("Metal2", column[0], rb_pb[1] - 0.25, column[1], pb_y + 0.3)
+    leaf.rect("Metal2", pb_x, pb_y - 0.3, column[1], pb_y + 0.3)
+
+
 DRAWERS = {"env_dac": draw_env_dac, "fb_pair": draw_fb_pair, "lvl_shift": draw_lvl_shift,
-           "pa_cascode": draw_pa_cascode, "out_match": draw_out_match, "decap": draw_decap}
+           "pa_cascode": draw_pa_cascode, "out_match": draw_out_match, "decap": draw_decap,
+           "preamp": draw_preamp}
 
 
 def main(argv=None):
