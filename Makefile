@@ -1,6 +1,6 @@
 # polar_pa: layout, simulation and checks
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-LEAVES := env_dac fb_pair lvl_shift pa_cascode preamp
+LEAVES := env_dac fb_pair lvl_shift pa_cascode preamp out_match decap
 BENCHES := pout codes envbw loop startup walk model logic flow
 PYTHON ?= python3
 comma := ,
@@ -41,7 +41,7 @@ pending:
 # Crossings of the specification's ranges, outside CI, on the drawn leaves; the table with every
 # figure, misses too, goes to doc/crossings.md with the commit it ran on
 CROSSINGS := ss_1v08_m40,ff_1v08_105,ff_cold_wcs,ff_hot_wcs,ss_cold_bcs,ss_hot_bcs,ss_hot_ib_low,ss_hot_ib_high,ff_cold_ib_low,ff_cold_ib_high
-CROSSING_BENCHES := pout,loop,envbw,startup,steps,ratio,i4,pulse,swing
+CROSSING_BENCHES := pout,loop,envbw,startup,steps,ratio,i4,pulse,swing,match_cap,decap_cap
 crossings: extract
 	-signoff sim signoff/crossings/crossings.toml $(subst $(comma), ,$(CROSSING_BENCHES)) --corner $(CROSSINGS) \
 	  --out build/crossings > build/crossings.log 2>&1
