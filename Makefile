@@ -26,7 +26,7 @@ gds:
 
 # Magic's extraction of each leaf, with its fingers merged back into multi-finger devices. The
 # carrier leaves are extracted with wiring resistance, which the merge keeps as one star a net.
-CARRIER_LEAVES := pa_cascode
+CARRIER_LEAVES := preamp pa_cascode out_match decap
 extract: gds
 	@for leaf in $(LEAVES); do \
 	  case " $(CARRIER_LEAVES) " in *" $$leaf "*) wires=--rc;; *) wires=;; esac; \
