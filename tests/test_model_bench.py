@@ -347,5 +347,24 @@ class ModelTest(unittest.TestCase):
                     self.play(name, [0, 15], 20, 1)
 
 
+class DeckTest(unittest.TestCase):
+    ENVIRONMENT = {"header": "/run/header.spice", "netlist": "/run/cells.spice"}
+
+    def test_decks_fill_every_field_with_existing_includes(self):
+        decks = (bench.bias_deck(self.ENVIRONMENT),
+                 bench.chain_deck(self.ENVIRONMENT, ["0.650000", "0.700000"], 0.41))
+        for deck in decks:
+            self.assertNotIn("@", deck)
+            for line in deck.splitlines():
+                if line.startswith(".include") and "/run/" not in line:
+                    self.assertTrue(Path(line.split('"')[1]).is_file(), line)
+        self.assertIn("vbias=0.410000", decks[1])
+        self.assertIn("foreach vgate 0.650000 0.700000", decks[1])
+
+    def test_unfilled_field_fails(self):
+        with self.assertRaises(bench.BenchError):
+            bench.fill("x @ROOT@ @VB@", ROOT="/a")
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -474,6 +474,15 @@ def fill(template, **values):
     return text
 
 
+def bias_deck(environment):
+    return fill(BIAS_DECK, INCLUDES=includes(environment), ROOT=ROOT)
+
+
+def chain_deck(environment, grid, vb):
+    return fill(CHAIN_DECK, INCLUDES=includes(environment), ROOT=ROOT, VG_FIRST=grid[0], VB=f"{vb:.6f}",
+                VG_LIST=" ".join(grid))
+
+
 def load_columns(path, count):
     try:
         table = polar_meas.read_table(path)
@@ -494,7 +503,7 @@ def carrier(path, t, v):
 
 
 def run_bias(folder, environment):
-    text = run_ngspice(folder, "bias", fill(BIAS_DECK, INCLUDES=includes(environment), ROOT=ROOT))
+    text = run_ngspice(folder, "bias", bias_deck(environment))
     # vg to 1 uV, so the PA chain's end points fall exactly on the codes at the ends
     code_vg = [round(echoed(text, f"vg_op_{code}", "bias.log"), 6) for code in range(CODES)]
     vb = echoed(text, "vb_op_15", "bias.log")
@@ -526,8 +535,7 @@ def vg_grid(code_vg, count):
 
 
 def run_chain(folder, environment, grid, vb):
-    run_ngspice(folder, "chain", fill(CHAIN_DECK, INCLUDES=includes(environment), VG_FIRST=grid[0],
-                                      VB=f"{vb:.6f}", VG_LIST=" ".join(grid)))
+    run_ngspice(folder, "chain", chain_deck(environment, grid, vb))
     points = []
     drift = 0.0
     for vg in grid:
