@@ -7,8 +7,9 @@ changes of the preamplifier's bias and of how env_if runs in the walk were worke
 same way, by their benches at the corners (D7 and D8). Each finding
 below is kept with its failing case, its severity, the fix that went into the circuit or the bench,
 and the bench or run that covers it. "CI" means the bench runs in CI at all five corners with
-env_dac, fb_pair, lvl_shift and pa_cascode extracted; "review run" means `make review` (schematic,
-results in doc/review_cases.md); "crossings" means `make crossings` (doc/crossings.md).
+every listed cell extracted, the carrier leaves with their wiring resistance since the review of the
+drawn stage; "review run" means `make review` (schematic, results in doc/review_cases.md);
+"crossings" means `make crossings` (doc/crossings.md).
 
 Findings of the first review
 ----------------------------
@@ -241,3 +242,106 @@ Findings of the review of the first working stage
      - bench
      - Stretch rows print M N at code 15 and the lowest margins, and goals bound them.
      - signoff goals.
+
+Findings of the review of the drawn and modelled stage
+------------------------------------------------------
+
+This review read the drawn stage of d852b08 and reran single benches at one corner, a clean-clone CI
+run and a second extraction of pa_cascode with wiring resistance. E8, E9 and E11 belong to the next
+work (phase predistortion, the model at every code and the harmonics), so no test covers them yet;
+they stand in signoff/pending until it lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - Two fault builds that both run ``make extract`` raced on one fixed file that the kit's PCell
+       library writes in the temp folder, and the clean-clone CI ended SIGNOFF FAIL.
+     - blocks
+     - layout/core.py gives each run its own temp folder before the kit's library is imported,
+       and removes it at exit.
+     - tests/test_layout_race.py starts two layout runs of one leaf at once, with the kit's file
+       name blocked in the shared temp folder, and expects both GDS files. CI.
+   * - E2
+     - No decoupling in the IP and ideal rails in every bench; with 1 nH and 0.1 ohm in each rail
+       the die rail swung 599 mV peak to peak at ff_cold.
+     - blocks
+     - The decap leaf, 19.5 pF of cap_cmim from vdd to vss beside the carrier path, drawn and
+       extracted. The bench pout_package feeds the die through the package rails.
+     - CI: project rows ``pout_package`` and ``stress_package`` at every corner, and the stretch
+       row ``rail_ripple`` with its goal of 100 mV.
+   * - E3
+     - preamp, out_match and the pad were not drawn, the extraction kept capacitance only, and
+       M_O1's gate feed was one Via1 and a 0.21 um Metal1 bar.
+     - blocks
+     - preamp, out_match and decap are drawn and extracted. The coil is a model outside the drawn
+       core that every stage bench hangs from vdd to the lx pin, and the pad is a 100 fF estimate
+       on rfout. The carrier leaves are extracted with wiring resistance, which the finger merge
+       keeps as one star of arms a net. M_O1's gate has a 0.41 um strap over its whole bar and via
+       arrays on its feed (5.1 ohm against 19 ohm).
+     - CI: pout and pout_package at ss_hot on the extracted stage, every listed cell with its own
+       DRC, LVS and row, and values.csv labels no stage row schematic.
+   * - E4
+     - The stress row held 1.65 V and covered M_O1 and M_O2 on ideal rails only, while the kit's
+       model cards flag 1.6 V; V_DB of M_O2 reached 2.30 V at ff_cold.
+     - risk
+     - The stress rows hold 1.6 V over V_GS, V_GD and V_DS of the preamplifier's two devices,
+       M_O1 and M_O2, on ideal and on package rails. V_DB of M_O2 is printed as its own stretch
+       row. It stays above 1.6 V at the fast corners, because sg13_lv is the only device the
+       specification allows, and stands in signoff/pending.
+     - CI: project rows ``stress`` and ``stress_package``, the stretch row ``vdb`` and its goal;
+       the datasheet's stress table.
+   * - E5
+     - M N was printed as 15 I_2 / (4 I_1), but the keep-alive unit carries the returned current
+       too.
+     - risk
+     - M N = 16 I_2 / (4 I_1) in the codes bench.
+     - CI: stretch rows ``mn_15`` over the 16 samples and ``mn_15_corners`` at every corner, each
+       bound by a goal of 0.5.
+   * - E6
+     - INL and M N were judged over the mismatch samples at tt only; INL at ss_hot was above the
+       worst reported.
+     - risk
+     - The locked row ``inl_corners`` judges INL at every corner on nominal devices.
+     - CI: ``inl`` and ``inl_corners``. ``make inl_mn`` writes the worst INL and M N over corners
+       and samples together to doc/inl_mn.md.
+   * - E7
+     - The start-up check took its final value from the record's own last sample, so a record
+       stuck at a wrong level passed, and only code 15 started up.
+     - bench
+     - The bench starts up at codes 0 and 15 and stores each code's operating point at the same
+       corner beside the record. A record that ends outside 1% of the operating point fails.
+     - CI: startup at codes 0 and 15 and the project row ``startup_op`` (half an LSB). The
+       measurement test with vg stuck at 0.35 V against 0.842 V.
+   * - E8
+     - The model's EVM reads one sample per code, so its envelope pole and slew never enter it,
+       and model_match at code 15 compares two transistor runs.
+     - bench
+     - Next work: the EVM at the full sample rate and the model against the transistors at every
+       code and on a step.
+     - Not covered yet (signoff/pending).
+   * - E9
+     - doc/model.md quotes an earlier run and names none, and says that the carrier moves vb by at
+       most 5 mV where it moves 21.5 mV at ff_hot.
+     - doc
+     - Next work: the model's document from a named run.
+     - Not covered yet (signoff/pending).
+   * - E10
+     - fb_pair drew each finger of M1 and M2 as its own diffusion island, while M_O2 is drawn in
+       shared-diffusion rows, so the ratio carried a diffusion-stress offset that no bench sees.
+     - risk
+     - M1 and M2 share one diffusion row at M_O2's finger pitch, with tied-off gates at both
+       ends and between M2's drain and M1's, and M2's finger at the centre of M1's.
+     - fb_pair's DRC, LVS and its ratio row.
+   * - E11
+     - The output network is high-pass, so H2 and H3 reach the load at -14 to -33 dBc, and
+       nothing reports them.
+     - risk
+     - Next work: H2 and H3 printed at rfout and the match shaped to shunt them.
+     - Not covered yet (signoff/pending).

@@ -21,9 +21,10 @@ M_O1 went to 150 um, Cc to 1.73 pF so that 89% of the preamplifier swing reaches
 ## Coil loss against pulse height
 
 A larger pulse raises the output power but also the current in the coil, whose 10.6 ohm series loss
-costs about 0.8 dB at code 15 (coil_loss_mw 0.35 mW against 1.20 mW delivered). The drain load was
-kept at 219 ohm, so the swing stays under the 0.65 V that the stress limit allows, and the pulse was
-sized for 0 dBm and more at tt instead of lowering the load.
+costs about 0.8 dB at code 15 (coil_loss_mw 0.35 mW against 1.20 mW delivered). The pulse was sized
+for 0 dBm and more at tt instead of lowering the load. The drain load is about 270 ohm, from the
+0.62 pF series capacitor and the coil. A higher load would raise the drain's peak at ff_cold, where
+V_GD of M_O2 is the pair nearest the stress row's 1.6 V.
 
 ## Tank off tune
 
