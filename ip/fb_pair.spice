@@ -15,6 +15,13 @@ xm1_9 x vg_sense s1 vss sg13_lv_nmos w=0.5u l=0.13u
 * M2, one finger of the same cell
 xm2 r2 vg_sense s1 vss sg13_lv_nmos w=0.5u l=0.13u
 
+* Tied-off gates of the shared row, gate on s1. LVS keeps the ones whose two
+* strips differ: the one between M2's drain and M1's, and the inner end dummy
+* at each end, which meets an M1 drain. They carry only leakage.
+xmt r2 s1 x vss sg13_lv_nmos w=0.5u l=0.13u
+xmd1 x s1 s1 vss sg13_lv_nmos w=0.5u l=0.13u
+xmd2 x s1 s1 vss sg13_lv_nmos w=0.5u l=0.13u
+
 * M2's cascode holds r2 one V_GS under vg, near x, because at 0.13 um DIBL
 * sets M2's current more than its width does.
 xmc2 ret vg_sense r2 vss sg13_lv_nmos w=20u l=0.5u

@@ -430,13 +430,23 @@ def draw_env_dac(leaf):
 
 
 # Sizes of fb_pair
-FB_UNIT = {"w": "0.5u", "l": "0.13u", "ng": "1"}
-FB_M1_FINGERS = 9
+FB_FINGER = {"w": 0.5, "l": 0.13}
 FB_CASCODE = {"w": "20u", "l": "0.5u", "ng": "2"}
 FB_REPLICA = {"w": "12u", "l": "0.13u", "ng": "1"}
 
+# One shared-diffusion row at M_O2's strip pitch. Gates, left to right: d end dummy, 1 M1, 2 M2,
+# t tied-off gate inside the row. Strips: s source s1, x, r M2's drain. M1's fingers sit at
+# positions that sum to zero about M2, so M2 is at M1's centroid, and the gap that this needs on
+# the right is a tied-off gate between two source strips. Every tied-off gate and dummy is on s1.
+FB_GATES = "ddd111112t111t1dd"
+FB_STRIPS = "sssxsxsxsrxsxssxss"
+
 # Pitch, widths and gaps of fb_pair (um)
-FB_PITCH = 1.1
+FB_STRIP_PITCH = 0.51
+FB_STRIP_CENTRE = 0.15
+FB_GATE_LEFT = 0.34
+FB_GATE_OFFSET = 0.26   # Activ to the centre of the gate bars, as on M_O2
+FB_TIE_Y = -0.6         # centre of the poly bar that ties the dummies to s1
 FB_BUS = 0.4
 FB_PAD = 0.34
 FB_GAP = 0.4
@@ -469,64 +479,94 @@ def _fb_via1(leaf, x, y):
     leaf.rect("Metal1", x - 0.15, y - FB_PAD / 2, x + 0.15, y + FB_PAD / 2)
 
 
+def _fb_row_plan():
+    """Gate and strip positions of the finger row, checked against each other."""
+    if len(FB_STRIPS) != len(FB_GATES) + 1:
+        raise ValueError("fb_pair: the row needs one strip more than it has gates")
+    for index, kind in enumerate(FB_GATES):
+        sides = {FB_STRIPS[index], FB_STRIPS[index + 1]}
+        if (kind == "1" and sides != {"s", "x"}) or (kind == "2" and sides != {"s", "r"}):
+            raise ValueError(f"fb_pair: gate {index} ({kind}) sits between strips {sorted(sides)}")
+    m1 = [index for index, kind in enumerate(FB_GATES) if kind == "1"]
+    m2 = FB_GATES.index("2")
+    if sum(m1) != m2 * len(m1):
+        raise ValueError("fb_pair: M2 is off M1's centroid")
+    return m1, m2
+
+
 def draw_fb_pair(leaf):
-    unit = leaf.pcell("nmos", **FB_UNIT)
+    m1_gates, m2_gate = _fb_row_plan()
+    width, length = FB_FINGER["w"], FB_FINGER["l"]
+    fingers = len(FB_GATES)
+    row = leaf.pcell("nmos", w=f"{fingers * width:g}u", l=f"{length:g}u", ng=str(fingers))
     cascode = leaf.pcell("nmos", **FB_CASCODE)
     replica = leaf.pcell("nmos", **FB_REPLICA)
-    source, drain = _fb_spans(leaf, unit, "Metal1")
-    (gate,) = _fb_spans(leaf, unit, "GatPoly")
-    unit_width, height = _fb_size(leaf, unit)
+    row_right = _fb_size(leaf, row)[0]
 
-    # Finger row: dummy, M1 with M2 in the middle, dummy
-    slots = FB_M1_FINGERS + 3
-    middle = 1 + FB_M1_FINGERS // 2
-    first, last = 1, slots - 2
-    origins = [slot * FB_PITCH for slot in range(slots)]
-    for x in origins:
-        leaf.place(unit, x, 0)
-    row_right = origins[-1] + unit_width
+    def strip_x(index):
+        return FB_STRIP_CENTRE + index * FB_STRIP_PITCH
 
-    # Dummies, every terminal on vss
-    pad_y = height + 0.4
-    pad_top = pad_y + FB_PAD / 2
-    for x in (origins[0], origins[-1]):
-        leaf.rect("GatPoly", x + gate[0], height, x + gate[1], pad_y)
-        _fb_gate_contact(leaf, x + sum(gate) / 2, pad_y)
-        leaf.rect("Metal1", x + source[0], 0, x + drain[1], pad_top)
+    def gate_x(index):
+        return FB_GATE_LEFT + index * FB_STRIP_PITCH
 
-    # Gate bar over the active fingers, contacted beside the last one
-    bar_top = height + 0.55
-    leaf.rect("GatPoly", origins[first] + gate[0], height + 0.1, origins[last] + gate[1], bar_top)
-    gate_x = (origins[last - 1] + drain[1] + origins[last] + drain[0]) / 2
-    _fb_gate_contact(leaf, gate_x, pad_y)
-    _fb_via1(leaf, gate_x, pad_y)
+    # Finger row
+    leaf.place(row, 0, 0)
 
-    # Common source s1 below the row
-    s1_top = -0.5
-    for x in origins[first:last + 1]:
-        leaf.rect("Metal1", x + source[0], s1_top, x + source[1], 0)
+    # Gate bars of M1 and M2, one for each run of their gates, joined on Metal1
+    bar_y = width + FB_GATE_OFFSET
+    active = [kind in "12" for kind in FB_GATES]
+    runs = []
+    for index, on in enumerate(active):
+        if on and (index == 0 or not active[index - 1]):
+            runs.append([index, index])
+        elif on:
+            runs[-1][1] = index
+    for first, last in runs:
+        leaf.via("GatPoly", "Metal1", gate_x(first), bar_y - 0.15, gate_x(last) + length, bar_y + 0.15)
+    exit_x = row_right + 0.35
+    leaf.rect("Metal1", gate_x(runs[0][0]), bar_y - 0.08, exit_x, bar_y + 0.08)
+    _fb_via1(leaf, exit_x, bar_y)
+    bar_top = bar_y + 0.15
 
-    # Drains: M1 up to the x bus, M2 to its cascode on Metal2
-    x_bottom = bar_top + 0.6
+    # Tied-off gates and dummies down to a poly bar on s1
+    tie_bottom = FB_TIE_Y - 0.15
+    for index, kind in enumerate(FB_GATES):
+        if kind in "dt":
+            leaf.rect("GatPoly", gate_x(index), FB_TIE_Y, gate_x(index) + length, 0)
+    leaf.via("GatPoly", "Metal1", gate_x(0), tie_bottom, gate_x(fingers - 1) + length, FB_TIE_Y + 0.15)
+
+    # Source strips down to the s1 bus, which covers the tie bar
+    s1_top = -0.25
+    for index, net in enumerate(FB_STRIPS):
+        if net == "s":
+            leaf.rect("Metal1", strip_x(index) - 0.08, s1_top, strip_x(index) + 0.08, 0.05)
+
+    # Drains up on Metal2: x to a Metal1 bus above the gate bars, r2 on to the cascode
+    x_bottom = bar_top + 0.3
     x_top = x_bottom + FB_BUS
-    r2_y = bar_top + 0.2
-    for slot in range(first, last + 1):
-        top = r2_y + 0.1 if slot == middle else x_top
-        leaf.rect("Metal1", origins[slot] + drain[0], height, origins[slot] + drain[1], top)
-    leaf.label("x", "Metal1", origins[first] + drain[0], x_bottom, origins[last] + drain[1], x_top)
-    r2_x = origins[middle] + sum(drain) / 2
-    leaf.via("Metal1", "Metal2", r2_x - 0.1, r2_y - 0.1, r2_x + 0.1, r2_y + 0.1)
+    x_strips = [index for index, net in enumerate(FB_STRIPS) if net == "x"]
+    (r2_strip,) = [index for index, net in enumerate(FB_STRIPS) if net == "r"]
+    via_bottom = (width - 0.19) / 2
+    for index in x_strips + [r2_strip]:
+        centre = strip_x(index)
+        leaf.rect("Via1", centre - 0.095, via_bottom, centre + 0.095, via_bottom + 0.19)
+        leaf.rect("Metal1", centre - 0.105, via_bottom - 0.05, centre + 0.105, via_bottom + 0.24)
+    for index in x_strips:
+        centre = strip_x(index)
+        leaf.rect("Metal2", centre - 0.1, via_bottom - 0.05, centre + 0.1, x_top - 0.05)
+        leaf.via("Metal1", "Metal2", centre - 0.1, x_top - FB_BUS / 2 - 0.1, centre + 0.1, x_top - FB_BUS / 2 + 0.1)
+    leaf.label("x", "Metal1", strip_x(x_strips[0]) - 0.15, x_bottom, strip_x(x_strips[-1]) + 0.15, x_top)
+    r2_x = strip_x(r2_strip)
 
-    # Replica of M_O1, turned so that its drain strip joins s1 from below
+    # Replica of M_O1, turned so that its drain strip joins the s1 bus from below
     replica_source, replica_drain = _fb_spans(leaf, replica, "Metal1")
     (replica_gate,) = _fb_spans(leaf, replica, "GatPoly")
-    replica_length = _fb_size(leaf, replica)[1]
+    replica_width, replica_length = _fb_size(leaf, replica)
     replica_left = (row_right - replica_length) / 2
     replica_right = replica_left + replica_length
-    replica_y = s1_top - FB_BUS - replica_drain[1]
+    replica_y = tie_bottom - 0.3 - replica_width
     leaf.place(replica, replica_right, replica_y, rotation=90)
-    leaf.rect("Metal1", min(replica_left, origins[first]), replica_y + replica_drain[0],
-              max(replica_right, origins[last] + unit_width), s1_top)
+    leaf.rect("Metal1", min(replica_left, 0), replica_y + replica_drain[0], max(replica_right, row_right), s1_top)
 
     # Replica gate on vdd
     vdd_x = replica_right + 0.4
@@ -545,7 +585,7 @@ def draw_fb_pair(leaf):
     leaf.place(cascode, cascode_right, cascode_y, rotation=90)
     middle_y = cascode_y + sum(cascode_strips[1]) / 2
     leaf.via("Metal1", "Metal2", r2_x - 0.1, middle_y - 0.1, r2_x + 0.1, middle_y + 0.1)
-    leaf.rect("Metal2", r2_x - 0.15, r2_y - 0.1, r2_x + 0.15, middle_y + 0.1)
+    leaf.rect("Metal2", r2_x - 0.1, via_bottom - 0.05, r2_x + 0.1, middle_y + 0.1)
 
     # Cascode drain strips joined at the left end
     strap_left = cascode_left - 0.6
@@ -554,20 +594,20 @@ def draw_fb_pair(leaf):
     leaf.label("ret", "Metal1", strap_left, cascode_y + cascode_strips[0][0], strap_left + 0.3,
                cascode_y + cascode_strips[-1][1])
 
-    # Cascode gate, joined to the row's gate on Metal2
+    # Cascode gate, joined to the row's gate bars on Metal2
     cascode_gate_x = cascode_right + 0.4
     leaf.rect("GatPoly", cascode_right + 0.1, cascode_y + cascode_gates[0][0], cascode_right + 0.6,
               cascode_y + cascode_gates[-1][1])
     _fb_gate_contact(leaf, cascode_gate_x, middle_y)
     _fb_via1(leaf, cascode_gate_x, middle_y)
     turn_y = x_top + FB_GAP / 2
-    leaf.rect("Metal2", gate_x - 0.15, pad_y - 0.1, gate_x + 0.15, turn_y + 0.15)
+    leaf.rect("Metal2", exit_x - 0.15, bar_y - 0.1, exit_x + 0.15, turn_y + 0.15)
     leaf.rect("Metal2", cascode_gate_x - 0.15, turn_y - 0.15, cascode_gate_x + 0.15, middle_y + 0.1)
-    leaf.label("vg_sense", "Metal2", gate_x - 0.15, turn_y - 0.15, cascode_gate_x + 0.15, turn_y + 0.15)
+    leaf.label("vg_sense", "Metal2", exit_x - 0.15, turn_y - 0.15, cascode_gate_x + 0.15, turn_y + 0.15)
 
     # Substrate ties around the cell
     left = min(0, replica_left - 0.18, strap_left) - FB_GAP - FB_TAP
-    right = max(cascode_gate_x + 0.3, vdd_x + 0.4, row_right) + FB_GAP
+    right = max(cascode_gate_x + 0.3, vdd_x + 0.4, exit_x + 0.3, row_right) + FB_GAP
     bottom = replica_y - FB_GAP - FB_TAP
     top = cascode_y + cascode_width + FB_GAP
     for x1, y1, x2, y2 in ((left, bottom, right + FB_TAP, bottom + FB_TAP), (left, top, right + FB_TAP, top + FB_TAP),
@@ -579,9 +619,7 @@ def draw_fb_pair(leaf):
     leaf.rect("Metal1", right + inner, bottom + inner, right + FB_TAP - inner, top + FB_TAP - inner)
     leaf.label("vss", "Metal1", left + inner, bottom + inner, right + FB_TAP - inner, bottom + FB_TAP - inner)
 
-    # Dummies and replica source to the ties
-    leaf.rect("Metal1", left + inner, 0, origins[0] + drain[1], pad_top)
-    leaf.rect("Metal1", origins[-1] + source[0], 0, right + FB_TAP - inner, pad_top)
+    # Replica source to the ties
     leaf.rect("Metal1", replica_left, bottom + inner, replica_right, replica_y + replica_source[1])
 
 

@@ -40,8 +40,8 @@ The datasheet, with pins, operating conditions, results and plots, is [doc/datas
 env_dac, fb_pair, lvl_shift and pa_cascode are drawn by layout/core.py from the kit's PCells
 (`make gds` writes build/gds/LEAF.gds; no GDS is committed). The DAC's 15 units, their reference,
 the keep-alive unit and dummies sit in one common-centroid row in one orientation, M1's nine fingers
-and M2's one are interdigitated with end dummies, and M_O1 and M_O2 are multi-finger devices beside
-Cdec. Each leaf has its own configuration, signoff/LEAF.toml, with DRC, LVS and one row of its own.
+and M2's one share one diffusion row at M_O2's 0.51 um pitch with M2 at M1's centroid and tied-off
+dummy gates at both ends, and M_O1 and M_O2 are multi-finger devices beside Cdec. Each leaf has its own configuration, signoff/LEAF.toml, with DRC, LVS and one row of its own.
 
 ![The four drawn leaves](doc/layout.png)
 
@@ -51,7 +51,7 @@ doc/layout.png (from left: env_dac, fb_pair, lvl_shift, pa_cascode) is drawn fro
 | leaf | area | own row |
 |---|---|---|
 | env_dac | 4310 um2 | smallest step between adjacent codes, 1.0 LSB at tt, ss_cold and ff_hot |
-| fb_pair | 134 um2 | M2's current against one finger of M1, 0.946 to 0.998 |
+| fb_pair | 129 um2 | M2's current against one finger of M1, 0.946 to 0.998 |
 | lvl_shift | 4234 um2 | M4's current with 0.15 V of headroom, 71.3 to 75.5 uA |
 | pa_cascode | 6250 um2 | pulse at code 15's gate voltage, 5.43 to 12.5 mA |
 
