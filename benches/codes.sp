@@ -54,13 +54,14 @@ end
 rusage time
 
 * M N at code 15 from the operating point: each unit carries 4/5 I_B plus M I_1,
-* where M I_1 is M2's current after the k = 4 return mirror
+* where M I_1 is M2's current after the k = 4 return mirror. The keep-alive unit
+* carries it too, so 16 units close the loop at code 15.
 alterparam code = 15
 reset
 op
 let i1 = i(vprobex)
 let i2 = i(vprober)
-let mn = 15*i2/(4*i1)
+let mn = 16*i2/(4*i1)
 let i1_ua = i1*1e6
 echo "mn_15 = $&mn"
 echo "i1_15_ua = $&i1_ua"
