@@ -99,18 +99,58 @@ def table(config, out, benches, corners, names):
     return lines
 
 
+def worst(config, out, corners, figure):
+    """Table line of a figure's worst value over its rows, the corners and their mismatch samples.
+
+    The worst is the highest value where the rows set an upper limit and the lowest where they set a
+    lower one. Every corner must have a value, nominal or from a sample."""
+    rows = {name: row for name, row in read_rows(config).items() if row[0] == figure}
+    if not rows:
+        raise TableError(f"{config}: no row has the figure {figure}")
+    lows = [low for _, low, _, _ in rows.values() if low is not None]
+    highs = [high for _, _, high, _ in rows.values() if high is not None]
+    if bool(lows) == bool(highs):
+        raise TableError(f"{figure}: its rows must all set a lower limit or all an upper one to have a worst")
+    found = []
+    for (name, where), value in read_values(out).items():
+        corner = next((corner for corner in corners if where == corner or where.startswith(f"{corner} sample ")), None)
+        if name in rows and corner is not None:
+            found.append((value, where, corner))
+    for corner in corners:
+        if not any(seen == corner for _, _, seen in found):
+            raise TableError(f"{out}: no value of {figure} at {corner}")
+    value, where, _ = max(found) if highs else min(found)
+    low, high = (max(lows), None) if lows else (None, min(highs))
+    limit = f"at least {low:g}" if low is not None else f"at most {high:g}"
+    unit = next(iter(rows.values()))[3]
+    return f"| {figure} | {f'{value:.4g} {unit}'.strip()} | {where} | {len(found)} | {limit} | {judge(value, low, high)} |"
+
+
+def worst_table(config, out, corners, figures):
+    lines = ["| figure | worst | where | values | limit | status |", "|---|---|---|---|---|---|"]
+    return lines + [worst(config, out, corners, figure) for figure in figures]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Tabulate one signoff sim run: every row of CONFIG whose bench "
                                                  "ran, at each corner, judged against the row's limits, then the "
                                                  "chosen figures that the benches printed.")
     parser.add_argument("config", help="the configuration the run used")
     parser.add_argument("out", help="the run's --out folder")
-    parser.add_argument("--benches", required=True, help="benches that ran, with commas between them")
+    parser.add_argument("--benches", help="benches that ran, with commas between them")
     parser.add_argument("--corners", required=True, help="corners that ran, with commas between them")
     parser.add_argument("--figure", action="append", default=[], help="a printed figure to list as well")
+    parser.add_argument("--worst", action="append", default=[],
+                        help="in place of the table, a row's figure (codes.inl_lsb) at its worst over the rows "
+                             "that judge it, the corners and their samples; may be given again")
     args = parser.parse_args(argv)
+    if not args.worst and not args.benches:
+        parser.error("--benches is needed unless --worst is given")
     try:
-        lines = table(args.config, args.out, args.benches.split(","), args.corners.split(","), args.figure)
+        if args.worst:
+            lines = worst_table(args.config, args.out, args.corners.split(","), args.worst)
+        else:
+            lines = table(args.config, args.out, args.benches.split(","), args.corners.split(","), args.figure)
     except TableError as error:
         print(f"sim_table.py: {error}", file=sys.stderr)
         return 1
