@@ -111,7 +111,7 @@ class WorstTest(unittest.TestCase):
     def worst(self, values, figure, corners=("tt", "hot")):
         with tempfile.TemporaryDirectory() as folder:
             config, out = self.run_folder(folder, values)
-            return sim_table.worst(config, out, list(corners), figure)
+            return sim_table.worst(config, [out], list(corners), figure)
 
     def test_highest_over_samples_and_corners(self):
         values = ["inl,tt sample 1,0.2,LSB,x", "inl,tt sample 2,0.9,LSB,x", "inl_corners,tt,0.1,LSB,x",
@@ -131,6 +131,19 @@ class WorstTest(unittest.TestCase):
         values = "inl_corners,tt,0.1,LSB,x\ninl_corners,cold,0.6,LSB,x\ninl,tt sample 3,0.2,LSB,x\n"
         line = self.worst(values, "codes.inl_lsb", corners=("tt",))
         self.assertEqual(line, "| codes.inl_lsb | 0.2 LSB | tt sample 3 | 2 | at most 0.75 | met |")
+
+    def test_corners_split_over_runs(self):
+        with tempfile.TemporaryDirectory() as folder:
+            config, first = self.run_folder(folder, "inl,tt sample 1,0.3,LSB,x\ninl,tt sample 2,0.2,LSB,x\n")
+            second = Path(folder, "second")
+            (second / "spec").mkdir(parents=True)
+            (second / "spec" / "values.csv").write_text("row,where,value,unit,netlist\ninl_corners,hot,0.5,LSB,x\n")
+            for outs in ([first, str(second)], [str(second), first]):
+                self.assertEqual(sim_table.worst(config, outs, ["tt", "hot"], "codes.inl_lsb"),
+                                 "| codes.inl_lsb | 0.5 LSB | hot | 3 | at most 0.75 | met |")
+            # One value in two runs is ambiguous
+            with self.assertRaises(sim_table.TableError):
+                sim_table.worst(config, [first, first], ["tt"], "codes.inl_lsb")
 
     def test_bad_input_fails(self):
         values = "inl_corners,tt,0.1,LSB,x\nratio,tt,1.0,,x\npout,tt,1.0,dBm,x\n"

@@ -99,11 +99,23 @@ def table(config, out, benches, corners, names):
     return lines
 
 
-def worst(config, out, corners, figure):
+def read_runs(outs):
+    """(row, corner) to value over several runs' folders, each value from one run only."""
+    values = {}
+    for out in outs:
+        for key, value in read_values(out).items():
+            if key in values:
+                raise TableError(f"{out}: {key[0]} at {key[1]} is in another run as well")
+            values[key] = value
+    return values
+
+
+def worst(config, outs, corners, figure):
     """Table line of a figure's worst value over its rows, the corners and their mismatch samples.
 
     The worst is the highest value where the rows set an upper limit and the lowest where they set a
-    lower one. Every corner must have a value, nominal or from a sample."""
+    lower one. The runs' folders may split the corners between them, and every corner must have a
+    value, nominal or from a sample."""
     rows = {name: row for name, row in read_rows(config).items() if row[0] == figure}
     if not rows:
         raise TableError(f"{config}: no row has the figure {figure}")
@@ -112,13 +124,13 @@ def worst(config, out, corners, figure):
     if bool(lows) == bool(highs):
         raise TableError(f"{figure}: its rows must all set a lower limit or all an upper one to have a worst")
     found = []
-    for (name, where), value in read_values(out).items():
+    for (name, where), value in read_runs(outs).items():
         corner = next((corner for corner in corners if where == corner or where.startswith(f"{corner} sample ")), None)
         if name in rows and corner is not None:
             found.append((value, where, corner))
     for corner in corners:
         if not any(seen == corner for _, _, seen in found):
-            raise TableError(f"{out}: no value of {figure} at {corner}")
+            raise TableError(f"{', '.join(outs)}: no value of {figure} at {corner}")
     value, where, _ = max(found) if highs else min(found)
     low, high = (max(lows), None) if lows else (None, min(highs))
     limit = f"at least {low:g}" if low is not None else f"at most {high:g}"
@@ -126,9 +138,9 @@ def worst(config, out, corners, figure):
     return f"| {figure} | {f'{value:.4g} {unit}'.strip()} | {where} | {len(found)} | {limit} | {judge(value, low, high)} |"
 
 
-def worst_table(config, out, corners, figures):
+def worst_table(config, outs, corners, figures):
     lines = ["| figure | worst | where | values | limit | status |", "|---|---|---|---|---|---|"]
-    return lines + [worst(config, out, corners, figure) for figure in figures]
+    return lines + [worst(config, outs, corners, figure) for figure in figures]
 
 
 def main(argv=None):
@@ -136,7 +148,7 @@ def main(argv=None):
                                                  "ran, at each corner, judged against the row's limits, then the "
                                                  "chosen figures that the benches printed.")
     parser.add_argument("config", help="the configuration the run used")
-    parser.add_argument("out", help="the run's --out folder")
+    parser.add_argument("out", nargs="+", help="the run's --out folder; with --worst, one or more runs' folders")
     parser.add_argument("--benches", help="benches that ran, with commas between them")
     parser.add_argument("--corners", required=True, help="corners that ran, with commas between them")
     parser.add_argument("--figure", action="append", default=[], help="a printed figure to list as well")
@@ -144,13 +156,13 @@ def main(argv=None):
                         help="in place of the table, a row's figure (codes.inl_lsb) at its worst over the rows "
                              "that judge it, the corners and their samples; may be given again")
     args = parser.parse_args(argv)
-    if not args.worst and not args.benches:
-        parser.error("--benches is needed unless --worst is given")
+    if not args.worst and (not args.benches or len(args.out) > 1):
+        parser.error("the table needs --benches and one run's folder; only --worst reads several")
     try:
         if args.worst:
             lines = worst_table(args.config, args.out, args.corners.split(","), args.worst)
         else:
-            lines = table(args.config, args.out, args.benches.split(","), args.corners.split(","), args.figure)
+            lines = table(args.config, args.out[0], args.benches.split(","), args.corners.split(","), args.figure)
     except TableError as error:
         print(f"sim_table.py: {error}", file=sys.stderr)
         return 1
