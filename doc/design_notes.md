@@ -255,3 +255,42 @@ An Icarus build of env_if with the specify blocks stripped from the kit's cell m
 Icarus's notes on ifnone paths) held d at 0. The flip-flops' data and clock reach the primitive
 through the delayed nets that $setuphold drives, so without specify those nets are undriven. The
 build keeps the kit's file as it is and passes over its one known note.
+
+## fb_pair drawn like M_O2
+
+M1 and M2 were drawn as one diffusion island a finger, 0.34 um from each gate to the diffusion edge,
+while M_O2's fingers sit in long shared rows. The kit's model cards have no diffusion-stress terms,
+so the 237 to 9 ratio between M_O2 and M1 could carry an offset that no bench shows, and M2 sat
+0.61 um off M1's centroid. fb_pair is now one nmos PCell of 17 fingers of 0.5/0.13 um at M_O2's
+0.51 um strip pitch. From left to right the gates are three dummies, five fingers of M1, M2, a
+tied-off gate between M2's drain and M1's, three fingers of M1, a tied-off gate between two source
+strips, one finger of M1 and two dummies. Every tied-off gate and dummy has its gate on s1. M1's
+nine fingers then have their centroid exactly on M2, and every active finger is at least 1.36 um
+from the diffusion edge. The leaf went from 134 to 129 um2.
+
+DRC was clean on the first layout, but LVS found six devices against four. The tied-off gates whose
+two strips are on different nets are real (off) devices: the one between r2 and x, and at each end
+the inner dummy, which meets an M1 drain on one side and s1 on the other. The gates between two s1
+strips are shorted and LVS drops them. The three kept devices went into the schematic with a
+comment. They carry only leakage, so fb_pair's own row moved in the sixth digit: `signoff sim
+signoff/fb_pair.toml ratio` on the extracted leaf gives m2_ratio 0.971908 at tt, 0.945986 at
+ss_cold and 0.998211 at ff_hot, against 0.971909, 0.945986 and 0.998214 with the old layout.
+
+## M N counted fifteen units
+
+The codes bench printed M N at code 15 as 15 I_2/(4 I_1), but the keep-alive unit carries the
+returned current as well, so the loop gain is 16 I_2/(4 I_1). With the corrected expression the
+stage (`make inl_mn`, doc/inl_mn.md, the four drawn leaves extracted and preamp, out_match and decap
+on their schematics) gives 0.432 at tt and at most 0.437 over the corners (ff_cold). The worst of
+the 16 mismatch samples is 0.489 (sample 10), under the 0.5 goal, so the design was not changed.
+
+Note that this pass comes from the draw. The samples are drawn in netlist order, and the extracted
+fb_pair now holds three more devices, so every later device drew anew. In the run behind the
+datasheet, with the previous layout, sample 16 printed 0.475, which is 0.507 with the keep-alive
+unit counted. The 16 samples have a spread of 0.042 (9.8% of their mean of 0.427), so about half of
+all sets of 16 draws would hold one sample above 0.5. Neither lever in fb_pair is free. A tenth M1
+finger lowers M by 10%, but at the same I_1 it also lowers M_O2's pulse by the finger ratio, about
+0.9 dB of output power by that estimate. A narrower cascode lowers M2's drain and with it the M2 to
+M1 agreement that fb_pair's own row holds. The margin is therefore better taken in env_dac, where a
+return mirror of k = 5 would lower M N by a fifth without moving the pulse. Neither change was
+simulated.

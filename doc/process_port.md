@@ -56,10 +56,14 @@ M_O2's source also rises with the pulse through M_O1's drop, which eq. 3 leaves 
 narrows the pulse as vg rises. So the compression that the feedback has to cancel is about 2.2 times
 the fitted drain-swing term. We have not split it between these causes by simulation.
 
-With M = 1/36 the nominal M N(15) is 15/36 = 0.42. The codes bench reads it from its operating point
-at code 15 as 15 I_2/(4 I_1), from the currents into fb_pair's x and ret pins, so the return
-mirror's own error is left out. It prints ``mn_15`` = 0.405 at tt on the extracted leaves, 0.396 to
-0.410 over the five corners, and 0.34 to 0.48 over the 16 mismatch samples.
+With M = 1/36 the nominal M N(15) is 16/36 = 0.44. The keep-alive unit mirrors the same reference as
+the fifteen code units, so it carries the returned current too, and sixteen units close the loop at
+code 15. The codes bench reads it from its operating point at code 15 as 16 I_2/(4 I_1), from the
+currents into fb_pair's x and ret pins, so the return mirror's own error is left out. `make inl_mn`
+(doc/inl_mn.md, with env_dac, fb_pair, lvl_shift and pa_cascode extracted and preamp, out_match and
+decap on their schematics) gives ``mn_15`` = 0.432 at tt, 0.423 to 0.437 over the five corners, and
+0.359 to 0.489 over the 16 mismatch samples. Earlier runs counted fifteen units, so the 0.405 in the
+table below is the same operating point read as 15 I_2/(4 I_1).
 
 ## What came out
 
