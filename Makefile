@@ -116,7 +116,7 @@ review:
 	    --figure m4_margin_min_mv; } > build/review_cases.md
 	mv build/review_cases.md doc/review_cases.md
 
-# Picture of the four drawn leaves for the documents
+# Picture of the drawn leaves for the documents
 picture: gds
 	$(PYTHON) tools/layout_png.py --gds build/gds --out doc/layout.png
 

@@ -8,14 +8,14 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-LEAVES = ["env_dac", "fb_pair", "lvl_shift", "pa_cascode"]
+LEAVES = ["env_dac", "fb_pair", "lvl_shift", "pa_cascode", "preamp", "out_match", "decap"]
 LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout",
                                 "tech", "sg13g2.lyp")
 GAP_UM = 10.0
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Draw the four leaves' GDS side by side into a PNG.")
+    parser = argparse.ArgumentParser(description="Draw the leaves' GDS side by side into a PNG.")
     parser.add_argument("--gds", default="build/gds", help="folder of LEAF.gds, build/gds by default")
     parser.add_argument("--out", default="doc/layout.png", help="PNG to write, doc/layout.png by default")
     parser.add_argument("--width", type=int, default=1400, help="image width in pixels, 1400 by default")
