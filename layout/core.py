@@ -968,6 +968,27 @@ def _stack(leaf, bottom, top, x1, y1, x2, y2):
         leaf.rect(layer, x1, y1, x2, y2)
 
 
+def _tower(leaf, bottom, top, x1, y1, x2, y2):
+    """Every metal from bottom to top over the box, with full via arrays between them.
+
+    TopVia1 goes at its own 0.84 um pitch, 0.42 um inside the box for TopMetal1's enclosure."""
+    layers = METALS[METALS.index(bottom):METALS.index(top) + 1]
+    for layer in layers:
+        leaf.rect(layer, x1, y1, x2, y2)
+    cuts = {"Metal2": "Via1", "Metal3": "Via2", "Metal4": "Via3", "Metal5": "Via4"}
+    _pa_cascode_vias(leaf, [cuts[layer] for layer in layers[1:] if layer in cuts], x1, y1, x2, y2)
+    if "TopMetal1" in layers[1:]:
+        size, pitch = 0.42, 0.84
+        columns = int((x2 - x1 - 0.84 - size) / pitch) + 1
+        rows = int((y2 - y1 - 0.84 - size) / pitch) + 1
+        left = (x1 + x2) / 2 - ((columns - 1) * pitch + size) / 2
+        low = (y1 + y2) / 2 - ((rows - 1) * pitch + size) / 2
+        for column in range(columns):
+            for row in range(rows):
+                x, y = left + column * pitch, low + row * pitch
+                leaf.rect("TopVia1", x, y, x + size, y + size)
+
+
 # Sizes of decap: four MIM squares as in ip/decap.spice
 DECAP_SIDE = 57
 DECAP_GAP = 1.2          # the bottom plates' 0.6 um margins meet
@@ -1037,44 +1058,48 @@ PRE_RFB = 38                # NMOS self-bias, 20 kohm
 PRE_RREF = 60               # reference, 31 kohm
 PRE_RB = 38                 # PMOS gate bias, 20 kohm
 PRE_R_W = 0.5
+PRE_STRIP = 0.51            # source/drain strip pitch of the kit's MOS
 
-# Heights of the device stack, bottom to top (um)
-PRE_VSS_BUS = (0.0, 1.5)
-PRE_MN_Y = 2.8
-PRE_OUT_BUS = (5.0, 6.2)
-PRE_MP_Y = 6.5
-PRE_VDD_BUS = (9.8, 11.3)
-PRE_CAPS_Y = 12.6
-PRE_ROWS = (-1.3, -2.8, -4.3)   # resistor bodies' lower edges: rref, rfb, rb
+# Rows, bottom to top (um). The NMOS strap faces the out bus, so its sources run straight down into
+# the vss rail, whose tie lies 0.4 um from the row. The PMOS strap faces the vdd rail, which keeps
+# the wider device's drains clear of its gate.
+PRE_VSS_RAIL = (0.0, 1.35)
+PRE_MN_Y = 1.6
+PRE_OUT_BUS = (5.0, 6.4)
+PRE_MP_Y = 6.65
+PRE_VDD_RAIL = (10.0, 11.4)
+PRE_CAPS_Y = 13.0
+PRE_ROWS = (-0.9, -3.2, -5.5)   # resistor bodies' lower edges: rref, rfb, rb, each over a tie strip
+PRE_PORTS = (23.2, 25.2)        # x of the out, vss and vdd labels, on the side toward pa_cascode
 
 
-def _pre_strips(leaf, kind, fingers, x, y, even_to=None, odd_to=None):
-    """A kit MOS of PRE_FINGER fingers with its Activ's lower left corner at (x, y).
-
-    Strips sent somewhere get a column of Via1 and a Metal2 wire to that height. Returns the strip
-    and gate x positions."""
+def _pre_mos(leaf, kind, fingers, x, y):
+    """A kit MOS of PRE_FINGER fingers with its Activ's lower left corner at (x, y): strip and gate x."""
     leaf.place(leaf.pcell(kind, w=f"{fingers * PRE_FINGER:g}u", l=f"{PRE_LENGTH:g}u", ng=str(fingers)), x, y)
+    strips = [x + 0.15 + index * PRE_STRIP for index in range(fingers + 1)]
+    gates = [x + 0.34 + index * PRE_STRIP for index in range(fingers)]
+    return strips, gates
+
+
+def _pre_strip(leaf, centre, y, target, rail=None):
+    """Via1 column on one strip of a row at y and a Metal2 wire from it to the height target.
+
+    A source strip also takes its Metal1 on to rail, a height inside its supply rail."""
     size, pitch = 0.19, 0.41
     vias = int((PRE_FINGER - 0.29) / pitch) + 1
     column = vias * pitch - (pitch - size)
     bottom = y + (PRE_FINGER - column) / 2
-    strips = [x + 0.15 + index * 0.51 for index in range(fingers + 1)]
-    for index, centre in enumerate(strips):
-        target = even_to if index % 2 == 0 else odd_to
-        if target is None:
-            continue
-        for row in range(vias):
-            low = bottom + row * pitch
-            leaf.rect("Via1", centre - size / 2, low, centre + size / 2, low + size)
-        leaf.rect("Metal1", centre - 0.105, bottom - 0.05, centre + 0.105, bottom + column + 0.05)
-        leaf.rect("Metal2", centre - 0.1, min(bottom - 0.05, target), centre + 0.1,
-                  max(bottom + column + 0.05, target))
-    gates = [x + 0.34 + index * 0.51 for index in range(fingers)]
-    return strips, gates
+    for row in range(vias):
+        low = bottom + row * pitch
+        leaf.rect("Via1", centre - size / 2, low, centre + size / 2, low + size)
+    low, high = bottom - 0.05, bottom + column + 0.05
+    ends = (low, high) if rail is None else (min(low, rail), max(high, rail))
+    leaf.rect("Metal1", centre - 0.105, ends[0], centre + 0.105, ends[1])
+    leaf.rect("Metal2", centre - 0.1, min(low, target), centre + 0.1, max(high, target))
 
 
-def _pre_gate(leaf, gates, edge, side):
-    """Contacted poly bar joining the gates beyond one Activ edge, under a wide Metal1 strap.
+def _pre_gate(leaf, gates, edge, side, left, right):
+    """Contacted poly bar joining the gates beyond one Activ edge, under a Metal1 strap from left to right.
 
     Gives the strap's span (bottom, top)."""
     sign = 1 if side == "top" else -1
@@ -1083,7 +1108,7 @@ def _pre_gate(leaf, gates, edge, side):
         leaf.rect("GatPoly", gate, edge, gate + PRE_LENGTH, far)
     leaf.via("GatPoly", "Metal1", gates[0], near, gates[-1] + PRE_LENGTH, far)
     strap = sorted((edge + sign * 0.25, edge + sign * 1.0))
-    leaf.rect("Metal1", gates[0], strap[0], gates[-1] + PRE_LENGTH, strap[1])
+    leaf.rect("Metal1", left, strap[0], right, strap[1])
     return strap
 
 
@@ -1095,69 +1120,119 @@ def _pre_resistor(leaf, length, x, y):
     return (x - 0.28, middle), (x + length + 0.28, middle)
 
 
-def _pre_odd(x, fingers):
-    """x of the odd strips of a PRE_FINGER device at x, where a gate feed fits between two source wires."""
-    return [x + 0.15 + index * 0.51 for index in range(1, fingers + 1, 2)]
-
-
-
 def _pre_middle(span):
     return (span[0] + span[1]) / 2
 
 
 def draw_preamp(leaf):
-    mn_x = mp_x = 1.0
-    mpr_x = 23.0
-
-    # Inverter: NMOS sources down to vss, PMOS sources up to vdd, drains to the out bus between them
-    vss, out, vdd = (_pre_middle(bus) for bus in (PRE_VSS_BUS, PRE_OUT_BUS, PRE_VDD_BUS))
-    _, mn_gates = _pre_strips(leaf, "nmos", PRE_MN_FINGERS, mn_x, PRE_MN_Y, vss, out)
-    mp_strips, mp_gates = _pre_strips(leaf, "pmos", PRE_MP_FINGERS, mp_x, PRE_MP_Y, vdd, out)
-    mn_strap = _pre_gate(leaf, mn_gates, PRE_MN_Y, "bottom")
+    mp_x = 1.0
+    mn_x = mp_x + 24 * PRE_STRIP        # under the PMOS's right end, its strips in line with the PMOS's
+    mpr_x = 25.0
+    mn_top = PRE_MN_Y + PRE_FINGER
+    mn_right = mn_x + PRE_MN_FINGERS * PRE_STRIP + 0.3
     mp_top = PRE_MP_Y + PRE_FINGER
-    mp_strap = _pre_gate(leaf, mp_gates, mp_top, "top")
+    mn_strips, mn_gates = _pre_mos(leaf, "nmos", PRE_MN_FINGERS, mn_x, PRE_MN_Y)
+    mp_strips, mp_gates = _pre_mos(leaf, "pmos", PRE_MP_FINGERS, mp_x, PRE_MP_Y)
+    mpr_strips, mpr_gates = _pre_mos(leaf, "pmos", PRE_MPR_FINGERS, mpr_x, PRE_MP_Y)
 
-    # Reference diode beside the PMOS: drain strip up into its own gate strap
-    mpr_strips, mpr_gates = _pre_strips(leaf, "pmos", PRE_MPR_FINGERS, mpr_x, PRE_MP_Y, vdd)
-    mpr_strap = _pre_gate(leaf, mpr_gates, mp_top, "top")
-    leaf.rect("Metal1", mpr_strips[1] - 0.08, mp_top - 0.1, mpr_strips[1] + 0.08, mpr_strap[0] + 0.1)
+    # NMOS: sources straight down into the vss rail, drains up to the out bus
+    for index, strip in enumerate(mn_strips):
+        if index % 2 == 0:
+            _pre_strip(leaf, strip, PRE_MN_Y, _pre_middle(PRE_VSS_RAIL), PRE_VSS_RAIL[1] - 0.05)
+        else:
+            _pre_strip(leaf, strip, PRE_MN_Y, PRE_OUT_BUS[0] + 0.3)
 
-    # Resistor rows under the vss bus
+    # PMOS: sources up over the strap into the vdd rail, drains straight down into the out bus
+    for index, strip in enumerate(mp_strips):
+        if index % 2 == 0:
+            _pre_strip(leaf, strip, PRE_MP_Y, _pre_middle(PRE_VDD_RAIL))
+        else:
+            _pre_strip(leaf, strip, PRE_MP_Y, PRE_OUT_BUS[1] - 0.3)
+
+    # vss rail on three metals over a substrate tie, with tie columns at both ends of the NMOS
+    rail_left, rail_right = -1.0, mpr_x + 1.3
+    leaf.place(leaf.pcell("ptap1", w=f"{rail_right - rail_left:.2f}u", l="1u"), rail_left, 0.2)
+    # The columns are drawn by hand so that their Activ joins the rail's tie without two PCells'
+    # contacts meeting at the seam (Cnt.b). Their pSD keeps 0.21 um from the NMOS's Activ (pSD.d).
+    for x in (mn_x - 1.24, mn_right + 0.24):
+        leaf.rect("Activ", x, 1.0, x + 1.0, mn_top)
+        leaf.rect("pSD", x - 0.03, 1.0, x + 1.03, mn_top + 0.03)
+        leaf.via("Activ", "Metal1", x + 0.1, PRE_MN_Y - 0.15, x + 0.9, mn_top - 0.1)
+        leaf.rect("Metal1", x + 0.05, PRE_VSS_RAIL[1] - 0.05, x + 0.95, mn_top - 0.1)
+    for layer in ("Metal1", "Metal2", "Metal3"):
+        leaf.rect(layer, rail_left, PRE_VSS_RAIL[0], rail_right, PRE_VSS_RAIL[1])
+    _pa_cascode_vias(leaf, ["Via1", "Via2"], rail_left, PRE_VSS_RAIL[0], rail_right, PRE_VSS_RAIL[1])
+    leaf.label("vss", "Metal2", PRE_PORTS[0], PRE_VSS_RAIL[0], PRE_PORTS[1], PRE_VSS_RAIL[1])
+
+    # vdd rail on three metals over a well tie, out to cpb's lower plate
+    cpb_x = 41.0
+    vdd_left, vdd_right = 0.7, cpb_x + 4.0
+    well_right = mpr_x + 2.3
+    leaf.place(leaf.pcell("ntap1", w=f"{well_right - 0.3 - mp_x:g}u", l="1u"), mp_x, PRE_VDD_RAIL[0] + 0.15)
+    for layer in ("Metal1", "Metal2", "Metal3"):
+        leaf.rect(layer, vdd_left, PRE_VDD_RAIL[0], vdd_right, PRE_VDD_RAIL[1])
+    _pa_cascode_vias(leaf, ["Via1", "Via2"], vdd_left, PRE_VDD_RAIL[0], cpb_x - 0.8, PRE_VDD_RAIL[1])
+    leaf.rect("NWell", mp_x - 0.31, PRE_MP_Y - 0.31, well_right, PRE_VDD_RAIL[1] + 0.1)
+    leaf.label("vdd", "Metal2", PRE_PORTS[0], PRE_VDD_RAIL[0], PRE_PORTS[1], PRE_VDD_RAIL[1])
+    _tower(leaf, "Metal1", "Metal5", cpb_x - 0.5, PRE_VDD_RAIL[0], vdd_right, PRE_CAPS_Y - 0.7)
+    leaf.rect("Metal5", cpb_x - 0.5, PRE_VDD_RAIL[0], vdd_right, PRE_CAPS_Y)
+
+    # out bus on Metal2 and Metal3 between the rows, out at its right end. Metal4 only where rfb
+    # comes up, since more metal under the in and gp lanes adds to the gates' Miller load.
+    out_left, out_right = 0.3, PRE_PORTS[1]
+    for layer in ("Metal2", "Metal3"):
+        leaf.rect(layer, out_left, PRE_OUT_BUS[0], out_right, PRE_OUT_BUS[1])
+    _pa_cascode_vias(leaf, ["Via2"], out_left, PRE_OUT_BUS[0], out_right, PRE_OUT_BUS[1])
+    leaf.rect("Metal4", out_left, PRE_OUT_BUS[0], out_left + 1.0, PRE_OUT_BUS[1])
+    _pa_cascode_vias(leaf, ["Via3"], out_left, PRE_OUT_BUS[0], out_left + 1.0, PRE_OUT_BUS[1])
+    leaf.label("out", "Metal2", PRE_PORTS[0], PRE_OUT_BUS[0], PRE_PORTS[1], PRE_OUT_BUS[1])
+
+    # in: the NMOS strap fed from a tower at its left end, a Metal5 lane up into cinn's lower plate
+    in_stack = (9.5, 11.8)
+    mn_strap = _pre_gate(leaf, mn_gates, mn_top, "top", in_stack[0], mn_gates[-1] + PRE_LENGTH)
+    _tower(leaf, "Metal1", "Metal5", in_stack[0], PRE_MN_Y + 0.3, in_stack[1], mn_strap[1])
+    leaf.rect("Metal5", in_stack[0], PRE_MN_Y + 0.3, in_stack[1], PRE_CAPS_Y - 0.5)
+    leaf.label("in", "Metal1", in_stack[0], mn_strap[0], in_stack[0] + 1.5, mn_strap[1])
+
+    # gp: the PMOS strap fed from a tower at its right end, on a Metal5 riser from rb up into cinp
+    gp_stack = (22.0, 24.3)
+    mp_strap = _pre_gate(leaf, mp_gates, mp_top, "top", mp_gates[0], gp_stack[1])
+    _tower(leaf, "Metal1", "Metal5", gp_stack[0], PRE_MP_Y + 0.5, gp_stack[1], mp_strap[1])
+
+    # Reference diode beside the PMOS: sources straight up, drain strip down into its own strap,
+    # which carries pb
+    for strip in mpr_strips[::2]:
+        _pre_strip(leaf, strip, PRE_MP_Y, _pre_middle(PRE_VDD_RAIL), PRE_VDD_RAIL[0] + 0.05)
+    pb_x = cpb_x + 10.0
+    mpr_strap = _pre_gate(leaf, mpr_gates, PRE_MP_Y, "bottom", mpr_gates[0], pb_x)
+    leaf.rect("Metal1", mpr_strips[1] - 0.08, mpr_strap[1] - 0.1, mpr_strips[1] + 0.08, PRE_MP_Y + 0.1)
+
+    # Resistor rows under the vss rail, each over a tie strip
     rref_vss, rref_pb = _pre_resistor(leaf, PRE_RREF, 0.6, PRE_ROWS[0])
     rfb_out, rfb_fb = _pre_resistor(leaf, PRE_RFB, 1.0, PRE_ROWS[1])
     rb_gp, rb_pb = _pre_resistor(leaf, PRE_RB, 22.0, PRE_ROWS[2])
+    strip_right = rref_pb[0] + 0.7
+    strips = [(row - 1.18, row - 0.58) for row in PRE_ROWS]
+    for low, _ in strips:
+        leaf.place(leaf.pcell("ptap1", w=f"{strip_right - rail_left:.2f}u", l="0.6u"), rail_left, low)
+    leaf.rect("Metal1", rail_left, strips[-1][0], rail_left + 0.6, PRE_VSS_RAIL[1])
 
-    # vss bus on a substrate tie, rref's lower end up into it
-    right = mpr_x + 2.0
-    leaf.place(leaf.pcell("ptap1", w=f"{right - 0.4:.2f}u", l="1u"), 0.2, PRE_VSS_BUS[0] + 0.25)
-    for layer in ("Metal1", "Metal2"):
-        leaf.rect(layer, 0, PRE_VSS_BUS[0], right, PRE_VSS_BUS[1])
-    _pa_cascode_vias(leaf, ["Via1"], 0, PRE_VSS_BUS[0], right, PRE_VSS_BUS[1])
-    leaf.rect("Metal1", rref_vss[0] - 0.15, rref_vss[1] - 0.23, rref_vss[0] + 0.15, PRE_VSS_BUS[0])
-    leaf.label("vss", "Metal1", 0, PRE_VSS_BUS[0], 3.0, PRE_VSS_BUS[1])
+    # Metal2 ties across the rows, into the vss rail where it is above them
+    for x in (3.0, 8.0, 13.0, 18.0, 25.0, 30.0, 35.0, 40.0, 45.0, 50.0, 55.0):
+        top = PRE_VSS_RAIL[1] if x < rail_right else strips[0][1] - 0.03
+        leaf.rect("Metal2", x - 0.35, strips[-1][0] + 0.03, x + 0.35, top)
+        for low, high in strips:
+            _pa_cascode_vias(leaf, ["Via1"], x - 0.35, low + 0.03, x + 0.35, high - 0.03)
+    leaf.rect("Metal1", rref_vss[0] - 0.15, rref_vss[1] - 0.23, rref_vss[0] + 0.15, PRE_VSS_RAIL[0] + 0.05)
 
-    # vdd bus on a well tie, out to cpb's lower plate
-    cpb_x = 41.0
-    vdd_right = cpb_x + 4.0
-    leaf.place(leaf.pcell("ntap1", w=f"{right - 1.4:.2f}u", l="1u"), 1.0, PRE_VDD_BUS[0] + 0.25)
-    for layer in ("Metal1", "Metal2"):
-        leaf.rect(layer, 0, PRE_VDD_BUS[0], vdd_right, PRE_VDD_BUS[1])
-    _pa_cascode_vias(leaf, ["Via1"], 0, PRE_VDD_BUS[0], right, PRE_VDD_BUS[1])
-    leaf.rect("NWell", 0.5, PRE_MP_Y - 0.31, right, PRE_VDD_BUS[1] + 0.3)
-    leaf.label("vdd", "Metal1", 0, PRE_VDD_BUS[0], 3.0, PRE_VDD_BUS[1])
-    leaf.rect("Metal5", cpb_x - 0.6, PRE_VDD_BUS[0], vdd_right, PRE_CAPS_Y)
-    _stack(leaf, "Metal2", "Metal5", cpb_x, PRE_VDD_BUS[0] + 0.1, vdd_right - 0.5, PRE_VDD_BUS[1] - 0.1)
-
-    # out bus on Metal2 and Metal3, down the left edge to rfb on Metal3
-    out_x = rfb_out[0]
-    out_right = mp_strips[-1] + 0.1
-    for layer in ("Metal2", "Metal3"):
-        leaf.rect(layer, out_x - 0.3, PRE_OUT_BUS[0], out_right, PRE_OUT_BUS[1])
-    _pa_cascode_vias(leaf, ["Via2"], mn_x, PRE_OUT_BUS[0], out_right, PRE_OUT_BUS[1])
-    _stack(leaf, "Metal1", "Metal3", out_x - 0.2, rfb_out[1] - 0.25, out_x + 0.2, rfb_out[1] + 0.25)
-    leaf.rect("Metal3", out_x - 0.3, rfb_out[1] - 0.25, out_x + 0.3, PRE_OUT_BUS[1])
-    leaf.label("out", "Metal2", out_right - 3.0, PRE_OUT_BUS[0], out_right, PRE_OUT_BUS[1])
+    # rfb's upper end up to the out bus's left end on Metal4
+    _tower(leaf, "Metal1", "Metal4", rfb_out[0] - 0.2, rfb_out[1] - 0.25, rfb_out[0] + 0.2, rfb_out[1] + 0.25)
+    leaf.rect("Metal4", rfb_out[0] - 0.3, rfb_out[1] - 0.25, rfb_out[0] + 0.3, PRE_OUT_BUS[1])
     leaf.label("fb", "Metal1", rfb_fb[0] - 0.15, rfb_fb[1] - 0.23, rfb_fb[0] + 0.15, rfb_fb[1] + 0.23)
+
+    # gp riser from rb's lower end past the gp tower into cinp's lower plate
+    _tower(leaf, "Metal1", "Metal5", rb_gp[0] - 0.2, rb_gp[1] - 0.25, rb_gp[0] + 0.2, rb_gp[1] + 0.25)
+    leaf.rect("Metal5", rb_gp[0] - 0.22, rb_gp[1] - 0.25, gp_stack[1], PRE_CAPS_Y - 0.5)
 
     # Input caps: rfin on both top plates, in and gp on the lower plates
     cinn_x = 0.6
@@ -1167,31 +1242,13 @@ def draw_preamp(leaf):
     leaf.place(leaf.pcell("cmim", w=f"{PRE_CPB:g}u", l=f"{PRE_CPB:g}u"), cpb_x, PRE_CAPS_Y)
     rfin_y = PRE_CAPS_Y + PRE_CINN / 2
     leaf.rect("TopMetal1", cinn_x + PRE_CINN - 1.0, rfin_y - 2.0, cinp_x + 1.0, rfin_y + 2.0)
-    rfin_x = cinn_x - 0.6 - 0.21 - 0.83
-    half = _pa_cascode_plate_via(leaf, "Metal2", rfin_x, rfin_y)
-    leaf.rect("TopMetal1", rfin_x, rfin_y - half, cinn_x + 1.0, rfin_y + half)
-    leaf.label("rfin", "Metal2", rfin_x - 0.5, rfin_y - 0.5, rfin_x + 0.5, rfin_y + 0.5)
-
-    # in: a Metal5 lane from the NMOS strap up into cinn's lower plate, fed at two fingers
-    lane = (4.2, 6.3)
-    feeds = [strip for strip in _pre_odd(mn_x, PRE_MN_FINGERS) if lane[0] + 0.2 < strip < lane[1] - 0.2]
-    for strip in feeds:
-        _stack(leaf, "Metal1", "Metal5", strip - 0.145, mn_strap[0] + 0.05, strip + 0.145, mn_strap[1] - 0.05)
-    leaf.rect("Metal5", lane[0], mn_strap[0] + 0.05, lane[1], PRE_CAPS_Y - 0.5)
-    leaf.label("in", "Metal1", mn_gates[0], mn_strap[0], mn_gates[0] + 1.5, mn_strap[1])
-
-    # gp: a Metal5 riser from rb's lower end past the PMOS strap into cinp's lower plate
-    riser = (19.7, 22.0)
-    feeds = [strip for strip in _pre_odd(mp_x, PRE_MP_FINGERS) if riser[0] + 0.2 < strip < riser[1] - 0.2]
-    for strip in feeds:
-        _stack(leaf, "Metal1", "Metal5", strip - 0.145, mp_strap[0] + 0.05, strip + 0.145, mp_strap[1] - 0.05)
-    _stack(leaf, "Metal1", "Metal5", rb_gp[0] - 0.2, rb_gp[1] - 0.25, rb_gp[0] + 0.2, rb_gp[1] + 0.25)
-    leaf.rect("Metal5", riser[0], rb_gp[1] - 0.25, riser[1], PRE_CAPS_Y - 0.5)
+    rfin_box = (cinn_x - 4.9, rfin_y - 2.0, cinn_x - 0.9, rfin_y + 2.0)
+    _tower(leaf, "Metal2", "TopMetal1", *rfin_box)
+    leaf.rect("TopMetal1", rfin_box[2], rfin_box[1], cinn_x + 1.0, rfin_box[3])
+    leaf.label("rfin", "Metal2", *rfin_box)
 
     # pb: the diode's strap over to a plate via under cpb, and down to rref and rb
-    pb_x = cpb_x + 10.0
     pb_y = _pre_middle(mpr_strap)
-    leaf.rect("Metal1", mpr_gates[0], mpr_strap[0], pb_x, mpr_strap[1])
     half = _pa_cascode_plate_via(leaf, "Metal1", pb_x, pb_y)
     leaf.rect("TopMetal1", pb_x - half, pb_y, pb_x + half, PRE_CAPS_Y + 1.0)
     column = (rb_pb[0] - 0.3, rref_pb[0] + 0.3)
