@@ -1007,7 +1007,8 @@ def draw_decap(leaf):
     leaf.rect("TopMetal1", 0.15, 0.15, right - 0.15, right - 0.15)
     leaf.label("vdd", "TopMetal1", 0.15, right - 3.15, 3.15, right - 0.15)
 
-    # vss on the bottom plates and a substrate tie along the lower edge
+    # vss on the bottom plates and a substrate tie along the lower edge. The plates' current
+    # leaves on Metal5, so vss is labelled there and not on the tie's Metal1, four via layers below.
     tap_y = -0.6 - 0.3 - DECAP_TAP
     leaf.rect("Metal5", -0.6, tap_y, right + 0.6, right + 0.6)
     leaf.place(leaf.pcell("ptap1", w=f"{right + 1.2:.2f}u", l=f"{DECAP_TAP:g}u"), -0.6, tap_y)
@@ -1015,7 +1016,7 @@ def draw_decap(leaf):
     for index in range(8):
         x = round(index * (right - 3.0) / 7, 1)
         _stack(leaf, "Metal1", "Metal5", x, tap_y + 0.1, x + 3.0, tap_y + DECAP_TAP - 0.1)
-    leaf.label("vss", "Metal1", -0.6, tap_y, 2.4, tap_y + DECAP_TAP)
+    leaf.label("vss", "Metal5", -0.6, tap_y, 2.4, tap_y + DECAP_TAP)
 
 
 # Sizes of out_match: the series MIM as in ip/out_match.spice
@@ -1025,19 +1026,20 @@ MATCH_TAP = 1.0
 
 def draw_out_match(leaf):
     leaf.place(leaf.pcell("cmim", w=f"{MATCH_SIDE:g}u", l=f"{MATCH_SIDE:g}u"), 0, 0)
-    middle = MATCH_SIDE / 2
+    feed = (0.5, MATCH_SIDE - 0.5)
 
-    # d on the top plate, brought down to Metal2 on the left
-    d_x = -0.6 - 0.21 - 0.83
-    half = _pa_cascode_plate_via(leaf, "Metal2", d_x, middle)
-    leaf.rect("TopMetal1", d_x, middle - half, 1.0, middle + half)
-    leaf.label("d", "Metal2", d_x - 0.5, middle - 0.5, d_x + 0.5, middle + 0.5)
+    # d on the top plate, down to Metal2 on a tower along the left side. It keeps 0.6 um from the
+    # lower plate, which is over 10 um wide along it (Mn.f).
+    d_box = (-0.6 - 0.6 - 2.6, feed[0], -0.6 - 0.6, feed[1])
+    _tower(leaf, "Metal2", "TopMetal1", *d_box)
+    leaf.rect("TopMetal1", d_box[0], feed[0], 1.0, feed[1])
+    leaf.label("d", "Metal2", *d_box)
 
-    # rfout on the bottom plate, out to Metal2 on the right
-    out_x = MATCH_SIDE + 0.6
-    leaf.rect("Metal5", MATCH_SIDE, middle - 1.5, out_x + 2.0, middle + 1.5)
-    _stack(leaf, "Metal2", "Metal5", out_x + 0.3, middle - 1.4, out_x + 1.9, middle + 1.4)
-    leaf.label("rfout", "Metal2", out_x + 0.3, middle - 1.4, out_x + 1.9, middle + 1.4)
+    # rfout on the lower plate, down to Metal2 on a tower along the right side
+    rfout_box = (MATCH_SIDE + 0.6, feed[0], MATCH_SIDE + 2.6, feed[1])
+    _tower(leaf, "Metal2", "Metal5", *rfout_box)
+    leaf.rect("Metal5", MATCH_SIDE, feed[0], rfout_box[2], feed[1])
+    leaf.label("rfout", "Metal2", *rfout_box)
 
     # vss: substrate tie below the plate
     tap_y = -0.6 - 0.6 - MATCH_TAP
