@@ -295,3 +295,56 @@ finger lowers M by 10%, but at the same I_1 it also lowers M_O2's pulse by the f
 M1 agreement that fb_pair's own row holds. The margin is therefore better taken in env_dac, where a
 return mirror of k = 5 would lower M N by a fifth without moving the pulse. Neither change was
 simulated.
+
+## Wiring resistance took the power margin at ss_hot
+
+With every carrier leaf extracted with its wiring resistance, pout at ss_hot fell to -1.97 dBm and
+pout_package to -2.16 dBm, a miss (commit bc55eb7, lumped stars). With only pa_cascode's resistance
+in, the stage gave -1.07 dBm. The preamplifier's stars carried most of the loss: 19.6 ohm at the vss
+port and 20.7 ohm to the inverter NMOS's sources, in the path of drive pulses of several mA with
+edges near 55 ps.
+
+Part of it was the reduction, not the wiring. Magic's own network gave 1.51 ohm from the vss port to
+the NMOS sources. The two resistor bulks sat far from the only substrate tie, so the net was not a
+star, and the star's least-squares fit spread the error over every arm. Tie strips under the
+resistor rows and ties at both NMOS ends, tried on the old drawing, brought the arms to 0.18 and
+1.6 ohm. The kept drawing (85683e3) puts the NMOS sources straight onto a Metal1 to Metal3 vss
+rail with its tie 0.4 um from the row, feeds both gates from via towers and rfin from a 4 x 4 um
+tower, and labels out, vss and vdd together where they meet pa_cascode. pout rose to -1.73 dBm and
+pout_package to -1.95 dBm. Metal3 and Metal4 over both gate straps were tried as well. They cut the
+gate arms to about 1 ohm but raised the output node from 37 to 58 fF, 14.5 fF of it to gp and 7.2 fF
+to in (Miller load), so they were dropped.
+
+The rest was out_match. Its drain arm was 3.7 ohm on each side of the plate, all of it in a
+four-cut stack to TopMetal1. Full-height via towers on both plates (f963b17) gave 0.13 ohm and about
+0.5 dB, for -1.22 dBm and -1.39 dBm at ss_hot. With every arm of the preamplifier shorted, pout is
+-1.185 dBm, so only 0.03 dB is left in its wiring.
+
+## M_O1's gate feed
+
+A Metal3 strap over M_O1's gate bar, joined to it between every pair of source wires, took Magic's
+gate resistance from 19.2 to 3.7 ohm, but added 27 fF from the gate to vss and 3 fF to s2, and the
+pulse at tt fell by 1% on the capacitance-only extraction. The kept feed is a 0.41 um Metal1 strap
+over the whole bar with via arrays from Cc: 5.1 ohm and 8 fF more, with the pulse at tt 9.03 mA
+against 9.05 mA.
+
+## The match with the drawn drain and the pad
+
+The coil and the series capacitor were swept at ss_hot on the extracted stage with the stars of
+bc55eb7, where the power margin is least, and checked at ff_cold, where the stress is highest. Each
+case is one `signoff sim signoff/polar_pa.toml pout pout_package` run on a copy of the project.
+
+| series capacitor | coil | pout, ss_hot | pout_package, ss_hot | stress, ff_cold | V_DB, ff_cold |
+|---|---|---|---|---|---|
+| 0.62 pF | 5.8 nH | -1.93 dBm | -2.16 dBm | | |
+| 0.62 pF | 6.1 nH | -1.97 dBm | -2.16 dBm | 1.42 V | 2.25 V |
+| 0.62 pF | 6.4 nH | -2.05 dBm | -2.21 dBm | | |
+| 0.56 pF | 6.3 nH | -1.77 dBm | -1.92 dBm | | |
+| 0.50 pF | 6.5 nH | -1.60 dBm | -1.70 dBm | 1.62 V | 2.45 V |
+| 0.45 pF | 6.7 nH | -1.50 dBm | -1.53 dBm | | |
+
+The coil's tuning is flat within 0.1 dB around 6.1 nH, and the drawn drain and pad did not move its
+best value. A smaller series capacitor raises the drain load and the power at ss_hot, but at
+0.50 pF V_GD of M_O2 reaches 1.62 V at ff_cold, over the stress row, and V_DB 2.45 V, further above
+BVDSS. The match was therefore kept at 0.62 pF and 6.1 nH, and the power was recovered in the
+preamplifier's and out_match's wiring instead.
