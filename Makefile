@@ -25,7 +25,8 @@ gds:
 	$(PYTHON) layout/core.py $(LEAVES) --out build/gds
 
 # Magic's extraction of each leaf, with its fingers merged back into multi-finger devices. The
-# carrier leaves are extracted with wiring resistance, which the merge keeps as one star a net.
+# carrier leaves are extracted with wiring resistance, which the merge reduces to resistors between
+# the terminal groups of each net.
 CARRIER_LEAVES := preamp pa_cascode out_match decap
 extract: gds
 	@for leaf in $(LEAVES); do \

@@ -111,41 +111,73 @@ def merged_rc(name, reverse=False):
     return out
 
 
-def arms(lines):
-    """Arm resistors as {(node, centre): ohm}."""
-    return {tuple(line.split()[1:3]): float(line.split()[3]) for line in lines if line.startswith("Rw")}
+def resistors(lines):
+    """Wire resistors as {frozenset of their two nodes: ohm}."""
+    return {frozenset(line.split()[1:3]): float(line.split()[3]) for line in lines if line.startswith("Rw")}
+
+
+def capacitors(lines):
+    """Wiring capacitors as {frozenset of their two nodes: farad}."""
+    return {frozenset(line.split()[1:3]): float(line.split()[3]) for line in lines if line.startswith("Cw")}
 
 
 def nodes(lines, name):
     return next(line for line in lines if line.split()[:1] == [name]).split()[1:5]
 
 
+def pair(first, second):
+    return frozenset((first, second))
+
+
 class WiringResistanceTest(unittest.TestCase):
+
+    def assert_network(self, found, expected, delta=1e-4):
+        self.assertEqual(set(found), set(expected))
+        for key, ohm in expected.items():
+            self.assertAlmostEqual(found[key], ohm, delta=delta)
 
     def test_chain(self):
         lines = merged_rc("rc_chain.spice")
-        # a --10-- cap --30-- drain: the centre sits on the cap, the drain's arm is the 30 ohm behind it
-        self.assertEqual(set(arms(lines)), {("a", "a__centre"), ("a__X0_d", "a__centre")})
-        self.assertAlmostEqual(arms(lines)[("a", "a__centre")], 10, places=6)
-        self.assertAlmostEqual(arms(lines)[("a__X0_d", "a__centre")], 30, places=6)
-        self.assertEqual(nodes(lines, "X1")[:2], ["a__centre", "s"])
+        # a --10-- cap --30-- drain: every piece is a group, so the chain comes back as it is
+        self.assert_network(resistors(lines), {pair("a", "a__X1_1"): 10, pair("a__X1_1", "a__X0_d"): 30})
+        self.assertEqual(nodes(lines, "X1")[:2], ["a__X1_1", "s"])
         self.assertEqual(nodes(lines, "X0"), ["a__X0_d", "g", "s", "s"])
 
     def test_chain_of_two_groups(self):
         text = (CASES / "rc_chain.spice").read_text().replace("X1 a__1 s cap_cmim l=10u w=10u\n", "")
-        found = arms(merge_fingers.merge_rc(text.splitlines())[0])
-        # Port and drain share the 40 ohm between them, with the wiring capacitance in the middle
-        self.assertEqual(set(found), {("a", "a__centre"), ("a__X0_d", "a__centre")})
-        for ohm in found.values():
-            self.assertAlmostEqual(ohm, 20, places=6)
+        lines = merge_fingers.merge_rc(text.splitlines())[0]
+        self.assert_network(resistors(lines), {pair("a", "a__X0_d"): 40})
+        # The middle piece is 10 ohm from the port and 30 ohm from the drain
+        caps = capacitors(lines)
+        self.assertAlmostEqual(caps[pair("a", "g")], 1e-15, delta=1e-21)
+        self.assertAlmostEqual(caps[pair("a", "a__X0_d")], 5e-15, delta=1e-21)
 
-    def test_capacitance_on_centres(self):
-        caps = {tuple(line.split()[1:3]): float(line.split()[3]) for line in merged_rc("rc_chain.spice")
-                if line.startswith("Cw")}
-        # Both pieces' 1 and 2 fF to g are summed; 5 fF between pieces of one net is dropped
-        self.assertEqual(set(caps), {("a__centre", "g"), ("a__centre", "s")})
-        self.assertAlmostEqual(caps[("a__centre", "g")], 3e-15, delta=1e-21)
-        self.assertAlmostEqual(caps[("a__centre", "s")], 4e-15, delta=1e-21)
+    def test_capacitance_on_groups(self):
+        caps = capacitors(merged_rc("rc_chain.spice"))
+        # Each piece holds a group here, so its capacitance stays on that group's node
+        self.assertEqual(set(caps), {pair("a__X1_1", "g"), pair("a__X0_d", "g"), pair("a__X1_1", "a__X0_d"),
+                                     pair("a", "s")})
+        self.assertAlmostEqual(caps[pair("a__X1_1", "g")], 1e-15, delta=1e-21)
+        self.assertAlmostEqual(caps[pair("a__X0_d", "g")], 2e-15, delta=1e-21)
+        self.assertAlmostEqual(caps[pair("a__X1_1", "a__X0_d")], 5e-15, delta=1e-21)
+        self.assertAlmostEqual(caps[pair("a", "s")], 4e-15, delta=1e-21)
+
+    def test_capacitance_on_nearer_group(self):
+        text = (CASES / "rc_near.spice").read_text()
+        swapped = text.replace("Rw0 p p__1 10", "Rw0 p p__1 30").replace("Rw1 p__1 p__2 30", "Rw1 p__1 p__2 10")
+        # The middle piece is 10 ohm from the port and 30 ohm from the plate, then the other way round
+        for name, source, expected in (
+                ("port nearer", text, {pair("p", "s"): 1e-15, pair("p__X1_1", "s"): 2e-15,
+                                       pair("p", "p__X1_1"): 5e-16}),
+                ("plate nearer", swapped, {pair("p__X1_1", "s"): 3e-15})):
+            for reverse in (False, True):
+                with self.subTest(case=name, reverse=reverse):
+                    lines = source.splitlines()
+                    if reverse:
+                        lines = lines[:2] + lines[2:-1][::-1] + lines[-1:]
+                    found = merge_fingers.merge_rc(lines)[0]
+                    self.assert_network(resistors(found), {pair("p", "p__X1_1"): 40})
+                    self.assert_network(capacitors(found), expected, delta=1e-21)
 
     def test_port_without_resistance(self):
         lines = merged_rc("rc_chain.spice")
@@ -155,27 +187,66 @@ class WiringResistanceTest(unittest.TestCase):
 
     def test_fingers_in_parallel(self):
         lines = merged_rc("rc_pair.spice")
-        # Two fingers of 100 ohm each, one of them drawn the other way round, feed one merged drain
+        # Two fingers of 100 ohm each, one of them drawn the other way round, feed one merged drain:
+        # a Y of 10, 50 and 20 ohm to the port, the drain and the plate
         self.assertEqual(nodes(lines, "X0"), ["b__X0_d", "g", "s", "s"])
         self.assertEqual(dict(field.split("=") for field in
                               next(line for line in lines if line.startswith("X0 ")).split()[6:])["ng"], "2")
         self.assertFalse(any(line.startswith("X1 ") for line in lines))
-        self.assertAlmostEqual(arms(lines)[("b__X0_d", "b__centre")], 50, places=6)
-        self.assertAlmostEqual(arms(lines)[("b", "b__centre")], 10, places=6)
-        self.assertAlmostEqual(arms(lines)[("b__X2_1", "b__centre")], 20, places=6)
+        self.assert_network(resistors(lines), {pair("b", "b__X0_d"): 85, pair("b", "b__X2_1"): 34,
+                                               pair("b__X0_d", "b__X2_1"): 170})
 
-    def test_unequal_arms_in_both_orders(self):
-        # A delta of 10, 20 and 30 ohm between the port and two plates is a Y of 5, 3.33 and 10
-        expected = {("n", "n__centre"): 5.0, ("n__X1_1", "n__centre"): 10 / 3, ("n__X2_1", "n__centre"): 10.0}
+    def test_delta_comes_back(self):
+        expected = {pair("n", "n__X1_1"): 10, pair("n__X1_1", "n__X2_1"): 20, pair("n__X2_1", "n"): 30}
         for reverse in (False, True):
             with self.subTest(reverse=reverse):
-                found = arms(merged_rc("rc_delta.spice", reverse))
-                self.assertEqual(set(found), set(expected))
-                for key, ohm in expected.items():
-                    self.assertAlmostEqual(found[key], ohm, delta=1e-4)
+                self.assert_network(resistors(merged_rc("rc_delta.spice", reverse)), expected)
+
+    def test_wye_becomes_delta(self):
+        # Arms of 10, 20 and 40 ohm: R_ab = ra + rb + ra rb / rc
+        expected = {pair("n", "n__X1_1"): 10 + 20 + 10 * 20 / 40, pair("n", "n__X2_1"): 10 + 40 + 10 * 40 / 20,
+                    pair("n__X1_1", "n__X2_1"): 20 + 40 + 20 * 40 / 10}
+        for reverse in (False, True):
+            with self.subTest(reverse=reverse):
+                lines = merged_rc("rc_wye.spice", reverse)
+                self.assert_network(resistors(lines), expected)
+                # The centre's capacitance goes to the port, 10 ohm away
+                self.assert_network(capacitors(lines), {pair("n", "s"): 1e-15}, delta=1e-21)
+
+    def test_four_groups_not_a_star(self):
+        # The centre with arms of 10, 10 and 20 ohm becomes a delta of 25, 50 and 50 ohm, and the
+        # fourth plate hangs 30 ohm behind the third; no star fits the pairs (20, 30, 30, 60, 60, 30)
+        expected = {pair("n", "n__X1_1"): 25, pair("n", "n__X2_1"): 50, pair("n__X1_1", "n__X2_1"): 50,
+                    pair("n__X2_1", "n__X3_1"): 30}
+        for reverse in (False, True):
+            with self.subTest(reverse=reverse):
+                self.assert_network(resistors(merged_rc("rc_four.spice", reverse)), expected)
+
+    def test_negative_conductance_kept(self):
+        # The drain's two fingers sit on the chain's two middle pieces. The pairs are 12.5, 12.5 and
+        # 30 ohm, a star of 15, -2.5 and 15 ohm, whose delta has -60 ohm between port and plate.
+        lines, counts = merge_fingers.merge_rc((CASES / "rc_spread.spice").read_text().splitlines())
+        self.assert_network(resistors(lines), {pair("p", "p__X0_d"): 10, pair("p__X0_d", "p__X2_1"): 10,
+                                               pair("p", "p__X2_1"): -60})
+        self.assertEqual((counts["resistors"], counts["negative"]), (3, 1))
+
+    def test_bare_name_on_most_fingers(self):
+        text = (CASES / "rc_pair.spice").read_text().replace(".subckt pair b g s", ".subckt pair g s")
+        lines = merge_fingers.merge_rc(text.splitlines())[0]
+        # With no port on b, the two-finger drain takes the bare name, not the plate
+        self.assertEqual(nodes(lines, "X0")[0], "b")
+        self.assertEqual(nodes(lines, "X2")[0], "b__X2_1")
+        self.assertIn(pair("b", "b__X2_1"), resistors(lines))
+
+    def test_groups_on_one_piece_share_a_node(self):
+        text = (CASES / "rc_chain.spice").read_text().replace("X1 a__1 s", "X1 a__2 s")
+        lines = merge_fingers.merge_rc(text.splitlines())[0]
+        self.assertEqual(nodes(lines, "X1")[0], "a__X0_d")
+        self.assert_network(resistors(lines), {pair("a", "a__X0_d"): 40})
 
     def test_bad_rc_netlists_fail(self):
         chain = (CASES / "rc_chain.spice").read_text()
+        spread = (CASES / "rc_spread.spice").read_text()
         cases = {
             "garbled value": (CASES / "rc_garbled.spice").read_text(),
             "no value": chain.replace("Rw1 a__1 a__2 30", "Rw1 a__1 a__2"),
@@ -184,6 +255,9 @@ class WiringResistanceTest(unittest.TestCase):
             "cut net": chain.replace("Rw1 a__1 a__2 30\n", ""),
             "no wire resistor": NETLIST,
             "unknown element": chain.replace("Rw0 a a__1 10", "Rw0 a a__1 10\nQ0 a g s npn13G2"),
+            "capacitance on a lost piece": chain.replace("Cw3 a s", "Cw3 a__7 s"),
+            # The drain spreads evenly over the two plates' pieces, so it is no port of its own
+            "dependent groups": spread.replace("X2 p__3 s", "X3 p__1 s cap_cmim l=10u w=10u\nX4 p__2 s"),
         }
         for name, text in cases.items():
             with self.subTest(case=name):
@@ -192,10 +266,13 @@ class WiringResistanceTest(unittest.TestCase):
 
     def test_command_line(self):
         with tempfile.TemporaryDirectory() as folder:
-            target = Path(folder, "chain.spice")
-            with contextlib.redirect_stdout(io.StringIO()):
-                self.assertEqual(merge_fingers.main(["--rc", str(CASES / "rc_chain.spice"), str(target)]), 0)
-            self.assertIn("a__X0_d a__centre 30", target.read_text())
+            target = Path(folder, "spread.spice")
+            output = io.StringIO()
+            with contextlib.redirect_stdout(output):
+                self.assertEqual(merge_fingers.main(["--rc", str(CASES / "rc_spread.spice"), str(target)]), 0)
+            self.assertIn("p p__X2_1 -60", target.read_text())
+            self.assertIn("3 wire resistors into 3 between terminal groups on 3 nets, 1 of them negative",
+                          output.getvalue())
             for args, says in ((["--rc", str(CASES / "rc_garbled.spice")], "'3O' is not a number"),
                                (["--rc", str(CASES / "missing.spice")], "cannot be read"),
                                ([str(CASES / "rc_chain.spice")], "without --rc")):

@@ -14,7 +14,8 @@ SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
 SUMMED = ("ad", "as", "pd", "ps")
 TERMINALS = "dgsb"
-SHORT_ARM = 1e-3
+SHORT_OHM = 1e-3
+DROPPED = 1e-9
 GROUND = "0"
 
 
@@ -129,10 +130,12 @@ def element_nodes(fields, where):
     raise NetlistError(f"{where}: element {fields[0]} is not read in a netlist with wiring resistance")
 
 
-def star_arms(edges, weights):
-    """Arm resistances of the star that best fits a resistor network between groups of its nodes.
+def port_network(edges, weights):
+    """Resistors between groups of nodes of one net that keep every DC resistance between the groups.
 
-    edges are (node, node, ohm) of one connected net, weights one {node: share} a group."""
+    edges are (node, node, ohm) of one connected net, weights one {node: share} a group, no two
+    groups alike. Gives the conductance between groups i < j as {(i, j): siemens} and, for every
+    node, the group with the lowest effective resistance to it."""
     index = {node: number for number, node in enumerate(sorted({node for edge in edges for node in edge[:2]}))}
     laplacian = numpy.zeros((len(index), len(index)))
     for first, second, ohm in edges:
@@ -148,36 +151,49 @@ def star_arms(edges, weights):
             inject[index[node], group] += share / total
 
     # The first node is grounded; for a current that sums to zero this gives the same energy as L+
+    resistance = numpy.zeros_like(laplacian)
     try:
-        potentials = numpy.linalg.solve(laplacian[1:, 1:], inject[1:])
+        resistance[1:, 1:] = numpy.linalg.inv(laplacian[1:, 1:])
     except numpy.linalg.LinAlgError as error:
-        raise NetlistError(f"the wire resistors of a net cannot be solved ({error})") from error
-    gram = inject[1:].T @ potentials
-    diagonal = numpy.diag(gram)
-    pairs = diagonal[:, None] + diagonal[None, :] - 2 * gram
+        raise NetlistError(f"the wire resistors cannot be solved ({error})") from error
+    potentials = resistance @ inject
+    gram = inject.T @ potentials
+    distance = numpy.diag(resistance)[:, None] - 2 * potentials + numpy.diag(gram)[None, :]
+    nearest = {node: int(numpy.argmin(distance[number])) for node, number in index.items()}
 
     count = len(weights)
     if count == 1:
-        return [0.0]
-    if count == 2:
-        return [pairs[0, 1] / 2] * 2
-    arms = (pairs.sum(axis=1) - pairs.sum() / 2 / (count - 1)) / (count - 2)
-    return [max(float(arm), 0.0) for arm in arms]
+        return {}, nearest
+    impedance = gram[1:, 1:] - gram[1:, :1] - gram[:1, 1:] + gram[0, 0]
+    # A group spread evenly over pieces that other groups hold is no port of its own
+    eigenvalues = numpy.linalg.eigvalsh(impedance)
+    if eigenvalues[0] <= 1e-12 * eigenvalues[-1]:
+        raise NetlistError("the terminal groups are no independent ports of the wire resistors")
+    admittance = numpy.zeros((count, count))
+    admittance[1:, 1:] = numpy.linalg.inv(impedance)
+    admittance[0, 1:] = -admittance[1:, 1:].sum(axis=0)
+    admittance[1:, 0] = -admittance[1:, 1:].sum(axis=1)
+    admittance[0, 0] = admittance[1:, 1:].sum()
+    conductances = {(i, j): -float(admittance[i, j]) for i in range(count) for j in range(i + 1, count)}
+    largest = max(abs(siemens) for siemens in conductances.values())
+    return {pair: siemens for pair, siemens in conductances.items() if abs(siemens) >= DROPPED * largest}, nearest
 
 
 def merge_rc(lines):
     """merge() for an extraction with wiring resistance: the merged lines and a count of each kind.
 
     Magic cuts a net into pieces (NET__1, NET__2) joined by wire resistors (Rw), with the wiring
-    capacitance (Cw) on the pieces. We turn each net into a star: one centre node, named NET (or
-    NET__centre where NET is a port with an arm of its own), and one arm resistor to each terminal
-    group, that is a port or one merged device's pin on the net. A group injects a unit current
+    capacitance (Cw) on the pieces. We reduce each net to the n-port between its terminal groups,
+    a group being a port or one merged device's pin on the net. A group injects a unit current
     spread evenly over its fingers, so fingers on different pieces are parallel feeds, and the
-    resistance between groups i and j is (u_i - u_j)' L+ (u_i - u_j) on the net's Laplacian L. The
-    arms are the least-squares fit of arm_i + arm_j to these, which is exact for three groups and
-    for a star. Two groups split their resistance equally (a T), negative arms are clamped to zero
-    and arms under a milliohm join the centre. The capacitance between two nets is summed onto
-    their centres, and the capacitance between pieces of one net is dropped."""
+    impedance matrix of the groups, with the first one grounded, is U' L+ U on the net's Laplacian
+    L. Its inverse, completed to a Laplacian of the groups, gives one resistor between every two
+    groups, so every pairwise and multi-port DC resistance between the groups is kept exactly.
+    Each group gets a node of its own, and the bare net name goes to its port, or to the group with
+    the most fingers on an internal net. Groups on exactly the same pieces share one node.
+    Conductances under a billionth of the net's largest are dropped, and negative ones are kept.
+    Each piece's wiring capacitance goes to the group with the lowest effective resistance to it,
+    and a capacitor between pieces that land on one node is dropped."""
     ports = None
     wires, capacitors, kept = [], [], []
     for number, raw in enumerate(lines, 1):
@@ -260,34 +276,49 @@ def merge_rc(lines):
         if len(roots) > 1:
             raise NetlistError(f"net {net} falls into {len(roots)} parts that no wire resistor joins")
 
-    # One star a net
+    # One n-port a net
     edges = OrderedDict()
     for first, second, ohm, _ in wires:
         edges.setdefault(piece_net(first), []).append((first, second, ohm))
-    centres = {}
-    arms = []
-    port_names = set(ports)
+    placed, single = {}, {}
+    resistors = []
+    negative = 0
     for net, entries in terminals.items():
-        if net in edges and len(entries) > 1:
-            values = star_arms(edges[net], [entry["shares"] for entry in entries])
-        else:
-            values = [0.0] * len(entries)
-        on_centre = [entry for entry, arm in zip(entries, values) if arm < SHORT_ARM]
-        port = next((entry for entry in on_centre if entry["port"]), None)
-        if port:
-            centre = port["node"]
-        elif net in port_names:
-            centre = f"{net}__centre"
-        else:
-            centre = net
-        centres[net] = centre
-        for entry, arm in zip(entries, values):
-            if entry is port or arm < SHORT_ARM and not entry["port"]:
-                entry["resolved"] = centre
-            else:
-                # A second port on a centre that a port already holds keeps a short arm of its own
-                entry["resolved"] = entry["node"]
-                arms.append(f"Rw{len(arms)} {entry['node']} {centre} {max(arm, SHORT_ARM):.6g}")
+        # Groups on exactly the same pieces share a node
+        clusters = OrderedDict()
+        for entry in entries:
+            total = sum(entry["shares"].values())
+            key = frozenset((piece, round(share / total, 12)) for piece, share in entry["shares"].items())
+            clusters.setdefault(key, []).append(entry)
+        clusters = list(clusters.values())
+
+        names = [next((entry["node"] for entry in cluster if entry["port"]), None) for cluster in clusters]
+        if not any(names):
+            fingers = [sum(sum(entry["shares"].values()) for entry in cluster) for cluster in clusters]
+            names[fingers.index(max(fingers))] = net
+        names = [name or cluster[0]["node"] for name, cluster in zip(names, clusters)]
+        for name, cluster in zip(names, clusters):
+            for entry in cluster:
+                entry["resolved"] = entry["node"] if entry["port"] else name
+                if entry["port"] and entry["node"] != name:
+                    # A second port on the same pieces keeps its own name behind a milliohm
+                    resistors.append(f"Rw{len(resistors)} {entry['node']} {name} {SHORT_OHM:.6g}")
+
+        if len(clusters) == 1:
+            single[net] = names[0]
+            continue
+        if net not in edges:
+            raise NetlistError(f"net {net} has {len(clusters)} terminal groups but no wire resistor")
+        try:
+            conductances, nearest = port_network(edges[net], [cluster[0]["shares"] for cluster in clusters])
+        except NetlistError as error:
+            raise NetlistError(f"net {net}: {error}") from error
+        # A group that is no true node can give a negative conductance. It is kept as a negative
+        # resistor, which ngspice takes, so the n-port stays exact (and passive as a whole).
+        for (first, second), siemens in conductances.items():
+            negative += siemens < 0
+            resistors.append(f"Rw{len(resistors)} {names[first]} {names[second]} {1 / siemens:.8g}")
+        placed.update((piece, names[number]) for piece, number in nearest.items())
 
     for slot, pins in slots.items():
         fields = out[slot].split()
@@ -300,10 +331,20 @@ def merge_rc(lines):
                 fields[field] = pin["resolved"]
         out[number] = " ".join(fields)
 
-    # Wiring capacitance between the centres
+    # Wiring capacitance on the nearest groups
+    def node_of(piece, where):
+        net = piece_net(piece)
+        if piece in placed:
+            return placed[piece]
+        if net in single:
+            return single[net]
+        if net in terminals:
+            raise NetlistError(f"{where}: piece {piece} of net {net} is reached by no wire resistor")
+        return net
+
     summed = OrderedDict()
-    for first, second, farad, _ in capacitors:
-        pair = tuple(centres.get(piece_net(node), piece_net(node)) for node in (first, second))
+    for first, second, farad, where in capacitors:
+        pair = (node_of(first, where), node_of(second, where))
         if pair[0] == pair[1]:
             continue
         key = pair[::-1] if pair[::-1] in summed else pair
@@ -313,8 +354,9 @@ def merge_rc(lines):
     ends = [number for number, line in enumerate(out) if line.split()[:1] and line.split()[0].lower() == ".ends"]
     if not ends:
         raise NetlistError("no .ends line")
-    out[ends[-1]:ends[-1]] = arms + caps
-    counts = {"before": before, "after": after, "wires": len(wires), "arms": len(arms), "nets": len(terminals)}
+    out[ends[-1]:ends[-1]] = resistors + caps
+    counts = {"before": before, "after": after, "wires": len(wires), "resistors": len(resistors),
+              "negative": negative, "nets": len(terminals)}
     return out, counts
 
 
@@ -327,8 +369,8 @@ def main(argv=None):
     parser.add_argument("source", help="extracted netlist")
     parser.add_argument("target", help="merged netlist to write")
     parser.add_argument("--rc", action="store_true",
-                        help="the source has wiring resistance (parasitics rc): keep each net's resistance "
-                             "as a lumped star of one arm a terminal group around a centre node")
+                        help="the source has wiring resistance (parasitics rc): reduce each net to the resistors "
+                             "between its terminal groups that keep every DC resistance between them")
     args = parser.parse_args(argv)
     try:
         lines = Path(args.source).read_text(encoding="ascii").splitlines()
@@ -357,7 +399,8 @@ def main(argv=None):
     summary = (f"{args.source}: {counts['before']} MOS devices merged into {counts['after']}, "
                f"{devices - counts['before']} other devices kept")
     if args.rc:
-        summary += f", {counts['wires']} wire resistors into {counts['arms']} arms on {counts['nets']} nets"
+        summary += (f", {counts['wires']} wire resistors into {counts['resistors']} between terminal groups "
+                    f"on {counts['nets']} nets, {counts['negative']} of them negative")
     print(summary)
     return 0
 
