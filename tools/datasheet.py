@@ -534,8 +534,9 @@ def plot_lines(run, config, out, source):
               f"The dashed line is the specification's limit. Loop bench, {view}, from {source}."
               f"{corner_note(found)}", ""]
 
-    lines += ["![The four drawn leaves](layout.png)", "",
-              "From left: env_dac, fb_pair, lvl_shift and pa_cascode, drawn from the built GDS by `make picture`."]
+    lines += ["![The drawn leaves](layout.png)", "",
+              "From left: env_dac, fb_pair, lvl_shift, pa_cascode, preamp, out_match and decap, drawn from the "
+              "built GDS by `make picture`."]
     return lines
 
 
