@@ -81,6 +81,27 @@ class ReadTableTest(unittest.TestCase):
         self.assertEqual(list(table), ["frequency", "re(v(loop))", "im(v(loop))"])
         self.assertAlmostEqual(table["im(v(loop))"][1], -0.707106781)
 
+    def test_repeated_times_keep_the_last_row(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = write_table(Path(folder) / "event.txt", ["time", "v(rfout)"],
+                               [0.0, 1e-12, 1e-12, 1e-12, 3e-12], [0.1, 0.2, 0.25, 0.3, 0.4])
+            with self.assertRaises(meas.MeasureError):
+                meas.read_table(path)
+            table = meas.read_table(path, repeated_times=True)
+        np.testing.assert_allclose(table["time"], [0.0, 1e-12, 3e-12])
+        np.testing.assert_allclose(table["v(rfout)"], [0.1, 0.3, 0.4])
+
+    def test_repeated_times_still_refuse_a_falling_scale(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = write_table(Path(folder) / "falls.txt", ["time", "v(rfout)"],
+                               [0.0, 2e-12, 2e-12, 1e-12], [0.1, 0.2, 0.3, 0.4])
+            with self.assertRaises(meas.MeasureError) as caught:
+                meas.read_table(path, repeated_times=True)
+            self.assertIn(":5: scale column", str(caught.exception))
+            path = write_table(Path(folder) / "flat.txt", ["time", "v(rfout)"], [1e-12, 1e-12], [0.1, 0.2])
+            with self.assertRaises(meas.MeasureError):
+                meas.read_table(path, repeated_times=True)
+
     def test_bad_files(self):
         cases = {
             "missing.txt": "no such file",
@@ -199,6 +220,24 @@ class WalkTest(unittest.TestCase):
             meas.steps_mid([0.30, 0.14, 0.16], sequence, 0.02, 0)
         with self.assertRaises(meas.MeasureError):
             meas.steps_mid([0.30, 0.14, float("nan"), 0.14], sequence, 0.02, 0)
+
+    def test_repeated_event_points_give_the_same_figures(self):
+        # d_cosim's events repeat time points; each repeat here solves to a slightly different value
+        # first and to the record's own value last
+        repeats = np.arange(100, len(self.t), 997)
+        t = np.insert(self.t, repeats, self.t[repeats])
+        v = np.insert(self.v, repeats, self.v[repeats] + 0.05)
+        order = np.argsort(t, kind="stable")
+        with tempfile.TemporaryDirectory() as folder:
+            outs = []
+            for name, times, values in (("plain.txt", self.t, self.v), ("events.txt", t[order], v[order])):
+                path = write_table(Path(folder) / name, ["time", "v(rfout)"], times, values)
+                status, out, err = run_cli("walk", path, "--freq", CARRIER, "--t0", 0, "--period", self.PERIOD,
+                                           "--sequence", ",".join(map(str, self.SEQUENCE)),
+                                           "--first", 0, "--last", 15, "--tail", self.TAIL)
+                self.assertEqual(status, 0, err)
+                outs.append(figures(out))
+        self.assertEqual(outs[0], outs[1])
 
     def test_sample_without_tail_cycle_fails(self):
         t_end, amplitude = meas.envelope(self.t, self.v, CARRIER)

@@ -50,8 +50,12 @@ def _column_keys(names, path, line):
     return keys
 
 
-def read_table(path):
-    """Read an ngspice wrdata file into an ordered dict of column name to array."""
+def read_table(path, repeated_times=False):
+    """Read an ngspice wrdata file into an ordered dict of column name to array.
+
+    With repeated_times, rows that repeat the scale value keep only the last of them. ngspice's
+    event-driven devices (d_cosim) can solve one time point several times at an event, and the
+    last solution is the one the transient goes on from."""
     path = Path(path)
     try:
         text = path.read_text(encoding="ascii")
@@ -87,6 +91,12 @@ def read_table(path):
         raise MeasureError(f"{path}: {len(data)} data rows, at least 2 are needed")
 
     table = np.array(data)
+    if repeated_times:
+        keep = np.append(np.diff(table[:, 0]) != 0, True)
+        rows = rows[:1] + [row for row, kept in zip(rows[1:], keep) if kept]
+        table = table[keep]
+        if len(table) < 2:
+            raise MeasureError(f"{path}: fewer than 2 distinct values in the scale column")
     falls = np.flatnonzero(np.diff(table[:, 0]) <= 0)
     if falls.size:
         number = rows[falls[0] + 2][0]
@@ -435,8 +445,8 @@ def startup_settling(t, signal, target, start, tolerance):
 
 # Command line
 
-def _load_waveform(path):
-    table = read_table(path)
+def _load_waveform(path, repeated_times=False):
+    table = read_table(path, repeated_times)
     if len(table) != 2:
         raise MeasureError(f"{path}: expected time and one voltage column, found {' '.join(table)}")
     t, v = table.values()
@@ -628,7 +638,8 @@ def run_walk(args):
     if args.tail > args.period:
         raise UsageError("--tail is longer than --period")
 
-    t, v = _load_waveform(args.file)
+    # The walk runs env_if in d_cosim, whose events repeat time points
+    t, v = _load_waveform(args.file, repeated_times=True)
     stop = args.t0 + count * args.period
     if args.t0 < t[0] or t[-1] < stop - 1e-6 * args.period:
         raise MeasureError(f"{args.file}: record {t[0]:.4g}..{t[-1]:.4g} s does not cover the "
