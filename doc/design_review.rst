@@ -293,7 +293,7 @@ they stand in signoff/pending until it lands.
      - risk
      - The stress rows hold 1.6 V over V_GS, V_GD and V_DS of the preamplifier's two devices,
        M_O1 and M_O2, on ideal and on package rails. V_DB of M_O2 is printed as its own stretch
-       row. It stays above 1.6 V at the fast corners, because sg13_lv is the only device the
+       row. It stays above 1.6 V at every corner, because sg13_lv is the only device the
        specification allows, and stands in signoff/pending.
      - CI: project rows ``stress`` and ``stress_package``, the stretch row ``vdb`` and its goal;
        the datasheet's stress table.

@@ -294,5 +294,20 @@ class Markers(unittest.TestCase):
             datasheet.replace_block("intro\n<!-- generated: results -->\n", "results", [], "doc")
 
 
+class WalkEnvelopeTest(unittest.TestCase):
+    def test_repeated_event_points(self):
+        # One time point solved twice at an event, as d_cosim writes it; the envelope keeps the last
+        freq = datasheet.FREQ
+        t = np.linspace(0, 20 / freq, 2001)
+        v = 0.3 * np.sin(2 * np.pi * freq * t)
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "walk.txt"
+            rows = ["time v(rfout)"] + [f"{a:.12e} {b:.12e}" for a, b in zip(t, v)]
+            rows.insert(501, f"{t[500]:.12e} {v[500] + 1.0:.12e}")
+            path.write_text("\n".join(rows) + "\n")
+            t_end, amplitude = datasheet.walk_envelope(path)
+        np.testing.assert_allclose(amplitude, 300, rtol=0.01)
+
+
 if __name__ == "__main__":
     unittest.main()

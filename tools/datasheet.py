@@ -280,9 +280,9 @@ def markdown_table(header, rows):
 
 # Measurements on the run's records
 
-def _load(path, count):
+def _load(path, count, repeated_times=False):
     try:
-        table = polar_meas.read_table(path)
+        table = polar_meas.read_table(path, repeated_times)
     except polar_meas.MeasureError as error:
         raise DatasheetError(str(error)) from None
     if len(table) != count:
@@ -338,7 +338,8 @@ def code_sweep(folder, vdd):
 
 def walk_envelope(path):
     """End time (ns) and amplitude (mV) of every carrier cycle of the walk."""
-    t, v = _load(path, 2)
+    # d_cosim's events repeat time points in the walk, as polar_meas.py walk reads them
+    t, v = _load(path, 2, repeated_times=True)
     t_end, amplitude = _measure(path, polar_meas.envelope, t, v, FREQ)
     return t_end * 1e9, amplitude * 1e3
 

@@ -22,7 +22,8 @@ applications", section 4).
 ```
 
 The blocks are one file each under ip/: polar_pa and env_bias (parents), preamp, pa_cascode,
-out_match, env_dac, fb_pair and lvl_shift. Each device's size has its reason beside it. The benches
+out_match, decap, env_dac, fb_pair and lvl_shift, with the output coil as a model (coil). Each
+device's size has its reason beside it. The benches
 are plain ngspice decks under benches/, and tools/polar_meas.py computes what ngspice's meas cannot
 (INL, phase margin, bandwidth, the envelope per carrier cycle, AM-PM spread, settling, conduction
 angle). doc/process_port.md says what changed from the 65 nm source design and derives M,
@@ -37,91 +38,143 @@ The datasheet, with pins, operating conditions, results and plots, is [doc/datas
 
 ## Layout
 
-env_dac, fb_pair, lvl_shift and pa_cascode are drawn by layout/core.py from the kit's PCells
-(`make gds` writes build/gds/LEAF.gds; no GDS is committed). The DAC's 15 units, their reference,
-the keep-alive unit and dummies sit in one common-centroid row in one orientation, M1's nine fingers
-and M2's one share one diffusion row at M_O2's 0.51 um pitch with M2 at M1's centroid and tied-off
-dummy gates at both ends, and M_O1 and M_O2 are multi-finger devices beside Cdec. Each leaf has its own configuration, signoff/LEAF.toml, with DRC, LVS and one row of its own.
+Every listed cell is drawn by layout/core.py from the kit's PCells (`make gds` writes
+build/gds/LEAF.gds; no GDS is committed). The DAC's 15 units, their reference, the keep-alive unit
+and dummies sit in one common-centroid row in one orientation. M1's nine fingers and M2's one share
+one diffusion row at M_O2's 0.51 um pitch, with M2 at M1's centroid and tied-off dummy gates at both
+ends. M_O1 and M_O2 are multi-finger devices beside Cdec, and M_O1's gate is fed through via arrays
+onto a 0.41 um strap over its whole bar. The preamplifier's inverter sits on a Metal1 to Metal3 vss
+rail, and its output, vss and vdd are labelled together where they meet pa_cascode. out_match is one
+MIM capacitor on full-height via towers, and decap four MIM squares of 57 um beside the carrier path.
+Each leaf has its own configuration, signoff/LEAF.toml, with DRC, LVS and one row of its own.
 
-![The four drawn leaves](doc/layout.png)
+The coil is not drawn. The specification takes it as a lumped element with a Q of 10, so it is a
+model (ip/coil.spice, 6.1 nH with 9.35 ohm) that every stage bench hangs from vdd to the drain pin
+lx, and it is no listed cell. The kit's bondpad model is empty, so every stage bench loads rfout
+with an estimate of 100 fF for the pad (benches/pad.spice).
 
-doc/layout.png (from left: env_dac, fb_pair, lvl_shift, pa_cascode) is drawn from the built GDS by
-`make picture` (tools/layout_png.py).
+![The drawn leaves](doc/layout.png)
+
+doc/layout.png (from left: env_dac, fb_pair, lvl_shift, pa_cascode, preamp, out_match, decap) is
+drawn from the built GDS by `make picture` (tools/layout_png.py).
 
 | leaf | area | own row |
 |---|---|---|
 | env_dac | 4310 um2 | smallest step between adjacent codes, 1.0 LSB at tt, ss_cold and ff_hot |
 | fb_pair | 129 um2 | M2's current against one finger of M1, 0.946 to 0.998 |
 | lvl_shift | 4234 um2 | M4's current with 0.15 V of headroom, 71.3 to 75.5 uA |
-| pa_cascode | 6250 um2 | pulse at code 15's gate voltage, 5.43 to 12.5 mA |
+| pa_cascode | 6250 um2 | pulse at code 15's gate voltage, 8.63 mA at tt, 5.18 to 12.0 mA (at least 5 mA) |
+| preamp | 2789 um2 | edge time into Cc and an M_O1-sized load, 54.4 to 60.7 ps (at most 70 ps) |
+| out_match | 618 um2 | series capacitance at 2.44 GHz, 565 to 688 fF (527 to 715 fF) |
+| decap | 13711 um2 | capacitance from vdd to vss at 2.44 GHz, 17.6 to 21.5 pF (16.6 to 22.5 pF) |
 
-The drawn core is 0.0149 mm2. In the stage benches each drawn leaf runs as its extraction: Magic's
-netlist from `signoff extract`, in which every finger is its own device, with the parallel fingers
-merged back into multi-finger devices by tools/merge_fingers.py (`make extract`). The merge keeps every
-junction area and wiring capacitance; it keeps the stage as fast as the schematic, where the split
-netlist ran 2.9 times slower.
+The drawn core is 0.0320 mm2 in all, 0.0137 mm2 of it the decap. The rows are from the CI run behind
+the results, on each extracted leaf at tt, ss_cold and ff_hot.
+
+## Extraction
+
+In the stage benches each listed cell runs as its extraction, so values.csv labels every stage row
+"configured": signoff simulates the netlist that the configuration names for each cell, after it has
+matched that netlist against the cell's schematic and found at least half of Magic's capacitance in
+it. `make extract` runs `signoff extract` on each leaf's own configuration, which gives Magic's flat
+netlist with one device a finger, and tools/merge_fingers.py merges the parallel fingers back into
+the PCells' multi-finger devices. A split netlist ran the stage 2.9 times slower and carries the
+kit's outer-fringe capacitance once a finger (see the design notes).
+
+The merged netlists keep each device's junction areas and perimeters, summed over its fingers, and
+all of Magic's wiring capacitance between nets. The four carrier leaves (preamp, pa_cascode,
+out_match and decap) are extracted with parasitics "rc" and keep their wiring resistance too: the
+merge (`--rc`) reduces each net to resistors between its terminal groups (a port, or one merged
+device's pin), which hold every DC resistance between the groups that Magic's network has. A
+piece's capacitance goes to its nearest group. env_dac, fb_pair and lvl_shift carry only bias and
+control currents and keep capacitance alone. The extraction leaves out the resistance and
+capacitance distributed inside a group (every finger of M_O2's drain sees the group's average, not
+its own strip), the wiring's inductance, which Magic does not extract, and coupling through the
+substrate. doc/extraction.md gives the reduction and its checks.
+
+The wiring resistance costs about 0.4 dB where the power margin is least. At ss_hot, pout and
+pout_package give -0.79 dBm and -0.95 dBm on the extracted layout with capacitance alone
+(`signoff sim signoff/polar_pa.toml pout pout_package --corner ss_hot` on commit a187451, with the
+carrier leaves set to "c" in a copy of the project), and -1.18 dBm and -1.36 dBm with the wiring
+resistance (the CI run of commit 0a1dc95, the same layout).
 
 ## Results
 
-Every figure below is from `.ci/run` on a clean clone of commit a7e4767 with an empty HOME, that is
+Every figure below is from `.ci/run` on a clean clone of commit 0a1dc95 with an empty HOME, that is
 `make test` and its `signoff run signoff/polar_pa.toml`, on all five corners of the specification.
-The view "extracted" means env_dac, fb_pair, lvl_shift and pa_cascode as extracted and merged, with
-the preamplifier and out_match (not drawn) on their schematics. "model" is the real-number model on
-tables that the model bench takes from the extracted stage at the same corner, "RTL" is env_if in
-Icarus and "flow" is env_if routed by the stock OpenROAD flow. The typical figure is at tt
-(1.20 V, 27 C); the worst is the least favourable of tt, ss_cold, ss_hot, ff_cold and ff_hot, and
-for INL and M N of the 16 fixed-seed mismatch samples at tt. The same table, with plots and the
-model's tables per corner, is in the datasheet.
+The view "extracted" means every listed cell as extracted and merged, the carrier leaves with their
+wiring resistance, the coil as its model and the pad as its 100 fF estimate. "model" is the
+real-number model on tables that the model bench takes from the extracted stage at the same corner,
+"RTL" is env_if in Icarus and "flow" is env_if routed by the stock OpenROAD flow. The typical figure
+is at tt (1.20 V, 27 C); the worst is the least favourable of tt, ss_cold, ss_hot, ff_cold and
+ff_hot, and for inl and mn_15 of the 16 fixed-seed mismatch samples at tt. The same table, with
+plots and the model's tables per corner, is in the datasheet.
 
 | row | limit | tt | worst | at | view |
 |---|---|---|---|---|---|
-| pout | >= -2 dBm | 1.10 dBm | -0.77 dBm | ss_hot | extracted |
-| efficiency | >= 10% | 26.0% | 21.8% | ss_hot | extracted |
-| inl | <= 0.75 LSB | 0.18 LSB (no mismatch) | 0.30 LSB | tt, mismatch sample 9 | extracted |
+| pout | >= -2 dBm | 0.67 dBm | -1.18 dBm | ss_hot | extracted |
+| efficiency | >= 10% | 24.1% | 20.4% | ss_hot | extracted |
+| inl | <= 0.75 LSB | 0.23 LSB (no mismatch) | 0.39 LSB | tt, mismatch sample 7 | extracted |
+| inl_corners | <= 0.75 LSB | 0.23 LSB | 0.37 LSB | ss_hot | extracted |
 | envelope_bw | >= 3 MHz | 10.6 MHz | 8.7 MHz | ff_hot | extracted |
-| ls_phase_margin | >= 55 deg | 62.1 deg | 62.1 deg | tt | extracted |
-| supply_power | < 10 mW, tt only | 4.97 mW | | tt | extracted |
-| model_match | <= 0.5 dB | 0.11 dB | 0.18 dB | ff_hot | model |
-| ampm (stretch) | <= 10 deg | 5.4 deg | 6.2 deg | ff_cold | extracted |
-| model_evm (stretch) | < 5% | 1.99% | 2.19% | ff_hot | model |
+| ls_phase_margin | >= 55 deg | 62.4 deg | 62.4 deg | tt | extracted |
+| supply_power | < 10 mW, tt only | 4.84 mW | | tt | extracted |
+| model_match | <= 0.5 dB | 0.019 dB | 0.084 dB | ff_hot | model |
+| ampm (stretch) | <= 10 deg | 5.3 deg | 5.9 deg | ff_cold | extracted |
+| model_evm (stretch) | < 5% | 2.06% | 2.25% | ff_hot | model |
 | function_tt | >= 15 steps, tt only | 15 | | tt | extracted, through env_if |
 | function | >= 15 steps | 15 | 15 | all | extracted, through env_if |
-| preamp_phase_margin | >= 45 deg | 91.0 deg | 89.1 deg | ss_cold | extracted |
-| startup | <= 5 us | 0.122 us | 0.126 us | ss_hot | extracted |
+| preamp_phase_margin | >= 45 deg | 89.3 deg | 87.3 deg | ss_cold | extracted |
+| startup | <= 5 us | 0.122 us | 0.128 us | ss_cold | extracted |
 | logic_bench | 0 failures | 0 | | once | RTL |
 | logic_reset | 0 unknown outputs | 0 | | once | RTL |
 | setup_slack | >= 0 ns | 68.5 ns | | slow and fast, 5% derate | flow |
 | hold_slack | >= 0 ns | 0.104 ns | | slow and fast, 5% derate | flow |
 | route_violations | 0 | 0 | | once | flow |
-| stress (project) | <= 1.65 V | 1.09 V | 1.48 V | ff_cold | extracted |
-| walk_settle (project) | <= 80 ns | 57.7 ns | 66.3 ns | ff_hot | extracted, through env_if |
+| stress (project) | <= 1.6 V | 1.20 V | 1.46 V | ff_cold | extracted |
+| stress_package (project) | <= 1.6 V | 1.21 V | 1.36 V | ff_cold | extracted, package rails |
+| pout_package (project) | >= -2 dBm | 0.49 dBm | -1.36 dBm | ss_hot | extracted, package rails |
+| startup_op (project) | <= 0.5 LSB | under 0.0001 LSB | under 0.0001 LSB | all | extracted, codes 0 and 15 |
+| walk_settle (project) | <= 80 ns | 57.7 ns | 66.7 ns | ff_hot | extracted, through env_if |
 | walk_mid (project) | >= 2 steps | 2 | 2 | all | extracted, through env_if |
-| model_steps (project) | >= 0.5 LSB | 0.97 LSB | 0.92 LSB | ff_hot | model |
+| model_steps (project) | >= 0.5 LSB | 0.97 LSB | 0.91 LSB | ss_hot | model |
 
-The project prints five more figures as stretch rows and bounds each by a goal, so that the review's
-fixes stay in place:
+The ss_hot margin of pout is 0.82 dB, and of pout_package 0.64 dB. The package rails are 1 nH and
+0.1 ohm in vdd and in vss. The project prints more figures as stretch rows and bounds each by a
+goal, so that the review's fixes stay in place:
 
 | figure | bound | tt | worst | at |
 |---|---|---|---|---|
-| M N at code 15 | <= 0.5 | 0.405 | 0.475 | tt, mismatch sample 16 |
+| M N at code 15 | <= 0.5 | 0.432 | 0.489 | tt, mismatch sample 10 |
+| M N at code 15, nominal devices | <= 0.5 | 0.432 | 0.437 | ff_cold |
 | lowest M1 saturation margin over the codes | >= 0 mV | 45.0 mV | 31.7 mV | ff_cold |
-| lowest M2 saturation margin | >= 0 mV | 150.6 mV | 136.0 mV | ff_hot |
-| lowest M4 saturation margin | >= 0 mV | 234.8 mV | 50.1 mV | ss_hot |
-| lowest DAC-unit saturation margin | >= 0 mV | 255.3 mV | 75.8 mV | ss_hot |
+| lowest M2 saturation margin | >= 0 mV | 151 mV | 136 mV | ff_hot |
+| lowest M4 saturation margin | >= 0 mV | 235 mV | 50.1 mV | ss_hot |
+| lowest DAC-unit saturation margin | >= 0 mV | 255 mV | 75.8 mV | ss_hot |
 | conduction angle of M_O2 | <= 180 deg | 159 deg | 163 deg | ss_cold |
+| die rail ripple on package rails | <= 100 mV | 41.2 mV | 57.3 mV | ff_cold |
+| V_DB of M_O2 | <= 1.6 V | 1.94 V | 2.29 V | ff_cold (missed at every corner) |
 
 The leaves' own rows, from their configurations on the extracted leaf at tt, ss_cold and ff_hot:
 the DAC's smallest step is 1.0 LSB at all three, M2's current per finger against M1's 0.972 at tt and
-0.946 at worst (ss_cold), M4's current 73.8 uA at tt and 71.3 uA at worst (ss_cold), and the
-cascode's pulse at a fixed gate voltage 9.05 mA at tt and 5.43 mA at worst (ss_cold).
+0.946 at worst (ss_cold), M4's current 73.8 uA at tt and 71.3 uA at worst (ss_cold), the cascode's
+pulse at a fixed gate voltage 8.63 mA at tt and 5.18 mA at worst (ss_cold, against 5 mA), the
+preamplifier's edge 57.7 ps at tt and 60.7 ps at worst (ff_hot), out_match's series capacitance
+626 fF at tt (565 to 688 fF) and the decap 19.6 pF at tt (17.6 to 21.5 pF).
 
-Nothing is open in signoff/pending. The preamplifier's current, which was over the plan's 1.5 mA
-budget at the fast corners, is now at most 0.80 mA with no carrier and 1.05 mA with it (ff_hot),
-because its PMOS is biased from a resistor reference (see the design review, D6). That figure comes
-from a copy of the pout deck with the supply split, outside CI. `make crossings` (doc/crossings.md)
-met every row at the ten crossings on commit 868d7fa, and `make review` (doc/review_cases.md, on commit
-bb12b4a) keeps the plan's listed cases, of which the 20 uA / 5 pF level shifter misses 55 deg by less
-than one degree (54.1 and 54.7 deg), as the plan's review expected.
+One item is open in signoff/pending with a figure: V_DB of M_O2, whose drain swings above vdd by
+design, peaks over the kit's 1.6 V at every corner and over the 2.0 V BVDSS minimum of the process
+specification at ff_cold and ff_hot. The specification allows sg13_lv devices only, so no device
+that takes the swing is at hand (the datasheet, "Device stress"). The list also holds E8, E9 and
+E11 of the design review, the next work. polar_pa's verdict is therefore SIGNOFF OPEN, and the
+other configurations end SIGNOFF PASS. doc/inl_mn.md (`make inl_mn`) gives the worst INL and M N
+over the corners and the samples together. `make crossings` (doc/crossings.md) met every row at
+the ten crossings on commit a187451, and `make review` (doc/review_cases.md, on commit b099226)
+keeps the plan's listed cases, of which the 20 uA / 5 pF level shifter misses 55 deg by less than
+one degree, as the plan's review expected. The preamplifier's current, which was over the plan's
+1.5 mA budget at the fast corners, is at most 0.80 mA with no carrier and 1.05 mA with it (ff_hot),
+from a copy of the pout deck with the supply split, outside CI, on the schematic preamplifier of an
+earlier commit (see the design review, D6).
 
 ## The walk through env_if
 
@@ -142,15 +195,16 @@ corner and CI about 150 CPU minutes for the walk alone. Through d_cosim the same
 The project needs `signoff`, the sign-off command installed on the machine (read `signoff help`).
 `signoff run signoff/polar_pa.toml` runs every bench at the five corners and the mismatch run, the
 model, logic and flow benches, and compares the limits with the locked copy. Its last line gives the
-verdict, and only SIGNOFF PASS is signed off. In the CI run above all five configurations ended
-SIGNOFF PASS: polar_pa and the four leaves.
+verdict, and only SIGNOFF PASS is signed off. In the CI run above the seven leaves' configurations
+ended SIGNOFF PASS, and polar_pa ended SIGNOFF OPEN, because its one failing item, the goal on V_DB
+of M_O2, stands in signoff/pending. polar_pa is therefore not signed off yet.
 
 Four planted faults show that the checks bite. Each is a patch applied to a copy:
 
 | fault | slip | caught by |
 |---|---|---|
 | tests/faults/dac_unit_via.patch | one via left out of a DAC unit | LVS of env_dac |
-| tests/faults/no_compensation.patch | the 3 pF at x dropped from lvl_shift, schematic and drawing | ls_phase_margin, 36.6 to 40.3 deg |
+| tests/faults/no_compensation.patch | the 3 pF at x dropped from lvl_shift, schematic and drawing | ls_phase_margin, 37.7 to 40.9 deg |
 | tests/faults/bit3_short.patch | bit 3 of the DAC built from seven units, schematic and drawing | model_steps, 0 LSB at every corner |
 | tests/faults/reset_bit3.patch | env_if's reset leaves d3 uncleared | logic_reset, 17 unknown outputs |
 
@@ -163,7 +217,7 @@ Python 3 with NumPy and the klayout module, and make. The datasheet's plots need
     make test       # what CI runs: the Python tests, the layout and its extraction, env_if, the
                     # open list, then signoff run on each configuration
     make sim        # every bench of the stage at tt, one after the other
-    make gds        # the four leaves' GDS
+    make gds        # the seven leaves' GDS
     make extract    # their extraction, merged, in build/merged
     make flow       # env_if through the stock OpenROAD flow, into build/flow
     make env_if     # the flow, then env_if's routed netlist compiled for d_cosim
@@ -179,31 +233,33 @@ Python 3 with NumPy and the klayout module, and make. The datasheet's plots need
 
 ## Run times
 
-`.ci/run` on a clean clone of commit a7e4767 with an empty HOME took 22.4 minutes on 8 cores and
-111 CPU minutes in all (6564 s user, 122 s system), so it stays under the 120 minutes at which CI
-stops even on a 2-core machine, though with little to spare. A second run of `.ci/run`, on a clean clone of
-dc6acb1 with an empty HOME, took 23.0 minutes and 116 CPU minutes (6811 s user, 126 s system) and
-gave the same values.csv, figure for figure. The walk at its five corners took
-66 of those minutes (703 to 835 s of analysis a corner with the eight cores loaded) and codes with
-its samples about 30.
+`.ci/run` on a clean clone of commit 0a1dc95 with an empty HOME took 14.7 minutes on 8 cores and
+73 CPU minutes in all (4290 s user, 85 s system), under the 120 minutes at which CI stops even on a
+2-core machine. The walk runs at reltol 5e-4 instead of the 1e-4 of the other benches, which took a
+third off its time: at tt its levels moved by at most 0.7 mV (0.03 LSB) and its settling times not
+at all. Its five corners took 364 to 420 s of analysis each with the eight cores loaded. The earlier
+runs, on commits a7e4767 and dc6acb1 before the carrier path was drawn, took 22.4 and 23.0 minutes
+and 111 and 116 CPU minutes.
 
-CPU time of each bench at tt with the drawn leaves extracted, measured with
-`signoff sim signoff/polar_pa.toml BENCH --corner tt` on one thread:
+CPU time of each bench at tt with every listed cell extracted, measured with
+`signoff sim signoff/polar_pa.toml BENCH --corner tt` on one thread (the walk and the start-up on
+commit 8d9d984, pout_package from the CI run's log, the rest on earlier commits with four leaves
+extracted):
 
 | bench | what it runs | CPU time at tt |
 |---|---|---|
 | pout | code 15, 20 ns transient | 12 s |
+| pout_package | the same through the package rails | 7.4 s of analysis |
 | codes | 16 codes, a 16 ns transient each, and the operating point at code 15 | 86 s (each of 16 mismatch samples the same again) |
 | envbw | AC sweep of 15 codes | 6 s |
 | loop | Tian probe of 16 codes and the preamplifier | 10 s |
-| startup | supply ramp, 8 us transient | 5 s |
-| walk | 21 samples at 10 MS/s through env_if, 2.13 us transient with the carrier on | 646 s |
-| model | 16 operating points, 15 AC sweeps, a code step, 21 PA-chain points and code 15 of 20 ns each, the model in Icarus | 26 s |
+| startup | operating point and 8 us supply ramp, at codes 0 and 15 | 1.5 s of analysis |
+| walk | 21 samples at 10 MS/s through env_if, 2.13 us transient with the carrier on | 373 s of analysis |
+| model | 16 operating points, 15 AC sweeps, a code step, 21 PA-chain points and code 15 of 20 ns each, the model in Icarus | 32 s |
 | logic | env_if's testbench and reset test in Icarus | under 1 s |
 | flow | env_if through the stock OpenROAD flow | 49 s |
 
 `make env_if` runs the flow once more before the benches (40 s). The walk is longer than the three
 minutes a deck was planned to take. It needs about 170 time points per nanosecond to follow the
-carrier; its 368,980 points take 1.75 ms each on the extracted leaves. Magic's unmerged extraction,
-one device a finger, would have made every bench about three times slower, which is why the fingers
-are merged (see the design notes).
+carrier. Magic's unmerged extraction, one device a finger, would have made every bench about three
+times slower, which is why the fingers are merged (see the design notes).

@@ -17,11 +17,11 @@ note says what had to change for the sg13_lv devices, how M was derived for them
 | DAC unit current | I_B | 13.6 uA, 4/5 of I_B = 17 uA | The ratio is a count of equal units, and each NMOS mirror has a low-voltage cascode, so the reference moves by less than 1% over the corners. |
 | M_O1 bias | | vb from a weak-inversion diode, about 0.1 V under M_O1's threshold | M_O2 then conducts for 159 to 170 degrees at every corner, which is class C as specified. |
 | M3 | weak-inversion PMOS follower | 1200/0.2 um, 240 fingers | The higher thresholds leave less room under vg. At 0.2 um the PMOS threshold is lowest, and the width lowers V_SG further, which keeps M1 saturated at code 0. |
-| Cdec | on-chip capacitor | 3.04 pF cap_cmim | 22 ohm at 2.44 GHz holds the carrier ripple on vg under 10 mV and still leaves 8.7 MHz of envelope bandwidth at the slowest corner. |
+| Cdec | on-chip capacitor | 3.04 pF cap_cmim | 22 ohm at 2.44 GHz holds the carrier ripple on vg to 21 to 39 mV peak to peak at code 15 (pout, extracted, five corners) and still leaves 8.7 MHz of envelope bandwidth at the slowest corner. |
 | compensation at x | | 3 pF cap_cmim | Sets the dominant pole of the level-shifter loop. With more than 8 pF the large steps no longer settled within a 100 ns sample. |
 | neutralization | | 300 fF cap_cmim from the drain to s2 | Without it M_O1's overlap capacitance held s2 down after turn-off, and M_O2 conducted for 214 degrees even with vb under threshold. |
-| output match | on-chip inductor | lumped coil of 6.1 nH with 9.35 ohm (Q = 10) and a 0.62 pF series cap_cmim | The kit has no inductor model for ngspice. The series capacitor turns 50 ohm into about 270 ohm, and the coil is tuned with the drawn drain so that the drain looks slightly capacitive, which keeps conduction under 180 degrees. |
-| M_O1, M_O2 | | 150/0.13 um and 118.5/0.13 um (237 fingers of 0.5 um) | Sized for a pulse of about 8.7 mA at code 15 at tt, with the drain swing under what the 1.65 V stress limit allows. |
+| output match | on-chip inductor | lumped coil of 6.1 nH with 9.35 ohm (Q = 10) and a 0.62 pF series cap_cmim | The kit has no inductor model for ngspice, so the coil is a model outside the drawn core. The series capacitor turns 50 ohm and the 100 fF pad estimate into about 270 ohm, and the coil is tuned with the drawn drain so that the drain looks slightly capacitive, which keeps conduction under 180 degrees. |
+| M_O1, M_O2 | | 150/0.13 um and 118.5/0.13 um (237 fingers of 0.5 um) | Sized for a pulse of about 8.7 mA at code 15 at tt, with V_GS, V_GD and V_DS under the kit's 1.6 V at every corner. |
 | replica of M_O1 | | 12/0.13 um, gate on vdd, in series with M1 and M2 | Its drop follows M_O1's when M_O1 is weak (hot, low supply), so M_O2's pulse follows M1 over the corners. |
 
 ## Deriving M
