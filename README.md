@@ -226,6 +226,7 @@ Python 3 with NumPy and the klayout module, and make. The datasheet's plots need
     make datasheet RUN=build/signoff/polar_pa COMMIT=...   # the datasheet's tables and plots
     make crossings  # the crossings outside CI, into doc/crossings.md
     make review     # the design review's what-if cases, into doc/review_cases.md
+    make inl_mn     # the worst INL and M N over the corners and samples, into doc/inl_mn.md
     make picture    # doc/layout.png
     make port       # the fit behind the derivation of M, into doc/port_fit.txt
 

@@ -348,3 +348,19 @@ best value. A smaller series capacitor raises the drain load and the power at ss
 0.50 pF V_GD of M_O2 reaches 1.62 V at ff_cold, over the stress row, and V_DB 2.45 V, further above
 BVDSS. The match was therefore kept at 0.62 pF and 6.1 nH, and the power was recovered in the
 preamplifier's and out_match's wiring instead.
+
+## The walk repeated time points at ss_hot
+
+The first clean-clone CI run with the walk at reltol 5e-4 (commit 930d5a5) failed at ss_hot, where
+the walk's record repeated the time point of 29.9 ns, the first clock edge, five times. env_if runs
+in d_cosim, and an event makes ngspice solve one time point again, so wrdata writes it once per
+solution. The measurement refused the record because its time column did not strictly increase.
+polar_meas.py walk now keeps the last row of each repeated time point, the solution that the
+transient goes on from, and any other fall of the time column still fails.
+
+## The model bench lost its chain deck's includes
+
+When the coil and the pad estimate moved into their own files, the model bench's two decks gained
+includes under the project root, but only the bias deck had the root filled in, and the bench
+stopped with an unfilled template field. Both decks are now built by one function each, and a test
+builds them and checks that every include names a file.
