@@ -240,7 +240,9 @@ Python 3 with NumPy and the klayout module, and make. The datasheet's plots need
 third off its time: at tt its levels moved by at most 0.7 mV (0.03 LSB) and its settling times not
 at all. Its five corners took 364 to 420 s of analysis each with the eight cores loaded. The earlier
 runs, on commits a7e4767 and dc6acb1 before the carrier path was drawn, took 22.4 and 23.0 minutes
-and 111 and 116 CPU minutes.
+and 111 and 116 CPU minutes. A further clean-clone run on commit 80284eb, which changed only the
+documents, the datasheet's generator and its tests, gave the same values.csv, figure for figure, in
+15.9 minutes and 79 CPU minutes (4654 s user, 92 s system).
 
 CPU time of each bench at tt with every listed cell extracted, measured with
 `signoff sim signoff/polar_pa.toml BENCH --corner tt` on one thread (the walk and the start-up on
