@@ -748,14 +748,11 @@ def draw_lvl_shift(leaf):
     leaf.via("Metal2", "Metal5", tap_x + 0.05, tab_y - 0.9, tap_x + LVL_PTAP - 0.05, tab_y + 0.9)
 
 
-def _pa_cascode_vias(leaf, layers, x1, y1, x2, y2):
-    """Squares of each via layer in layers on one grid, at least 0.05 um inside the box.
-
-    Rows go at 0.48 um because an array deeper than three needs 0.29 um between rows (V1.b1 to V4.b1),
-    which Leaf.via's 0.41 um pitch does not give."""
-    size, column_pitch, row_pitch = 0.19, 0.41, 0.48
-    columns = max(1, int((x2 - x1 - 0.1 - size) / column_pitch) + 1)
-    rows = max(1, int((y2 - y1 - 0.1 - size) / row_pitch) + 1)
+def _cut_grid(leaf, layers, x1, y1, x2, y2, size, column_pitch, row_pitch, margin, least):
+    """Squares of each cut layer in layers on one grid centred in the box, margin inside its edges,
+    at least least of them each way."""
+    columns = max(least, int((x2 - x1 - 2 * margin - size) / column_pitch) + 1)
+    rows = max(least, int((y2 - y1 - 2 * margin - size) / row_pitch) + 1)
     left = (x1 + x2) / 2 - ((columns - 1) * column_pitch + size) / 2
     bottom = (y1 + y2) / 2 - ((rows - 1) * row_pitch + size) / 2
     for layer in layers:
@@ -763,6 +760,14 @@ def _pa_cascode_vias(leaf, layers, x1, y1, x2, y2):
             for row in range(rows):
                 x, y = left + column * column_pitch, bottom + row * row_pitch
                 leaf.rect(layer, x, y, x + size, y + size)
+
+
+def _pa_cascode_vias(leaf, layers, x1, y1, x2, y2):
+    """Squares of each via layer in layers on one grid, at least 0.05 um inside the box.
+
+    Rows go at 0.48 um because an array deeper than three needs 0.29 um between rows (V1.b1 to V4.b1),
+    which Leaf.via's 0.41 um pitch does not give."""
+    _cut_grid(leaf, layers, x1, y1, x2, y2, size=0.19, column_pitch=0.41, row_pitch=0.48, margin=0.05, least=1)
 
 
 def _pa_cascode_plate_via(leaf, bottom, x, y):
@@ -1016,15 +1021,8 @@ def _tower(leaf, bottom, top, x1, y1, x2, y2):
     cuts = {"Metal2": "Via1", "Metal3": "Via2", "Metal4": "Via3", "Metal5": "Via4"}
     _pa_cascode_vias(leaf, [cuts[layer] for layer in layers[1:] if layer in cuts], x1, y1, x2, y2)
     if "TopMetal1" in layers[1:]:
-        size, pitch = 0.42, 0.84
-        columns = int((x2 - x1 - 0.84 - size) / pitch) + 1
-        rows = int((y2 - y1 - 0.84 - size) / pitch) + 1
-        left = (x1 + x2) / 2 - ((columns - 1) * pitch + size) / 2
-        low = (y1 + y2) / 2 - ((rows - 1) * pitch + size) / 2
-        for column in range(columns):
-            for row in range(rows):
-                x, y = left + column * pitch, low + row * pitch
-                leaf.rect("TopVia1", x, y, x + size, y + size)
+        _cut_grid(leaf, ["TopVia1"], x1, y1, x2, y2, size=0.42, column_pitch=0.84, row_pitch=0.84, margin=0.42,
+                  least=0)
 
 
 # Sizes of decap: four MIM squares as in ip/decap.spice
