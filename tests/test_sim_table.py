@@ -83,19 +83,7 @@ name = "inl_corners"
 figure = "codes.inl_lsb"
 max = 0.75
 unit = "LSB"
-
-[[spec]]
-name = "pout"
-figure = "pout.pout_dbm"
-min = -2
-unit = "dBm"
-
-[[spec]]
-name = "ratio"
-figure = "ratio.m2_ratio"
-min = 0.9
-max = 1.1
-"""
+""" + LIMITS
 
 
 class WorstTest(unittest.TestCase):

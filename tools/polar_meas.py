@@ -543,22 +543,26 @@ def run_startup(args):
     widths = {len(pairs) for _, pairs in records.values()}
     if len(widths) != 1:
         raise MeasureError("the files hold different numbers of signals")
+    def first_operating_point(code):
+        _, pairs = records[code]
+        return pairs[0][2][-1]
+
     low, high = min(records), max(records)
-    lsb = (records[high][1][0][2][-1] - records[low][1][0][2][-1]) / (high - low)
+    lsb = (first_operating_point(high) - first_operating_point(low)) / (high - low)
     if lsb == 0:
         raise MeasureError(f"the first signal's operating point is the same at codes {low} and {high}")
 
-    settles, errors, figures = [], [], []
+    settles, errors = {}, {}
     for code, path in files:
         t, pairs = records[code]
-        code_settle = max(_in_file(f"{path} ({name})", startup_settling, t, signal, target, args.start,
-                                   args.tolerance) for name, signal, target in pairs)
+        settles[code] = max(_in_file(f"{path} ({name})", startup_settling, t, signal, target, args.start,
+                                     args.tolerance) for name, signal, target in pairs) / args.unit
         _, signal, target = pairs[0]
-        error = abs(signal[-1] - target[-1]) / abs(lsb)
-        figures += [(f"{args.name}_{code}", code_settle / args.unit), (f"op_error_lsb_{code}", error)]
-        settles.append(code_settle / args.unit)
-        errors.append(error)
-    return [(args.name, max(settles)), ("op_error_lsb", max(errors)), ("lsb_mv", abs(lsb) * 1e3)] + figures
+        errors[code] = abs(signal[-1] - target[-1]) / abs(lsb)
+    figures = [(args.name, max(settles.values())), ("op_error_lsb", max(errors.values())), ("lsb_mv", abs(lsb) * 1e3)]
+    for code in settles:
+        figures += [(f"{args.name}_{code}", settles[code]), (f"op_error_lsb_{code}", errors[code])]
+    return figures
 
 
 def run_codes(args):
