@@ -1,14 +1,22 @@
 * codes: each envelope code its own transient from its operating point
 .include ip/coil.spice
 .include benches/pad.spice
+.include benches/phase_words.inc
 .param vrf=0.4 fc=2.44g ib=17u code=15
 .param bit0='code - 2*floor(code/2)'
 .param bit1='floor(code/2) - 2*floor(code/4)'
 .param bit2='floor(code/4) - 2*floor(code/8)'
 .param bit3='floor(code/8)'
 
+* The carrier leads by the code's default phase word, as the modulator applies it
+.param pd_deg='pd_lsb_deg*(code==0 ? pd_word_0 : code==1 ? pd_word_1 : code==2 ? pd_word_2 :
++ code==3 ? pd_word_3 : code==4 ? pd_word_4 : code==5 ? pd_word_5 : code==6 ? pd_word_6 :
++ code==7 ? pd_word_7 : code==8 ? pd_word_8 : code==9 ? pd_word_9 : code==10 ? pd_word_10 :
++ code==11 ? pd_word_11 : code==12 ? pd_word_12 : code==13 ? pd_word_13 : code==14 ? pd_word_14 :
++ pd_word_15)'
+
 vdd vdd 0 {vdd}
-vrf src 0 dc 0 sin(0 {vrf} {fc})
+vrf src 0 dc 0 sin(0 {vrf} {fc} 0 0 {pd_deg})
 rsrc src rfin 50
 iib 0 ibs {ib}
 rib ibs ibias 50
@@ -21,6 +29,10 @@ rd2 c2 d2 50
 vd3 c3 0 {vdd*bit3}
 rd3 c3 d3 50
 rload rfout 0 50
+
+* applied carrier phase, one volt a degree, kept beside each record
+vpd pd 0 {pd_deg}
+rpd pd 0 1meg
 
 * The stage as polar_pa and env_bias wire it, with 0 V probes at the sense
 * pair's x and ret pins, because extraction renames the devices inside
@@ -42,12 +54,12 @@ xcwx x 0 cparasitic c=30f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(rfout) i(vdd)
+save v(rfout) v(pd) i(vdd)
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code = $code
   reset
   tran 10p 16n
-  wrdata code_{$code}.txt v(rfout)
+  wrdata code_{$code}.txt v(rfout) v(pd)
   wrdata supply_{$code}.txt i(vdd)
   destroy all
 end

@@ -453,6 +453,18 @@ def _load_waveform(path, repeated_times=False):
     return t, v
 
 
+def _load_applied(path):
+    """Time, the load voltage and the carrier's applied phase (deg, one value for the whole record)."""
+    table = read_table(path)
+    if len(table) != 3:
+        raise MeasureError(f"{path}: expected time, the load voltage and the applied carrier phase, "
+                           f"found {' '.join(table)}")
+    t, v, offset = table.values()
+    if np.ptp(offset) > 1e-6:
+        raise MeasureError(f"{path}: the applied carrier phase moves by {np.ptp(offset):.3g} deg in the record")
+    return t, v, float(offset[0])
+
+
 def _load_response(path, columns):
     table = read_table(path)
     if len(table) not in columns:
@@ -579,10 +591,15 @@ def run_codes(args):
     amplitudes = []
     earlier = []
     phases = []
+    applied = []
     paths = []
     for code in range(args.codes):
         path = args.pattern.replace("{code}", str(code))
-        t, v = _load_waveform(path)
+        if args.applied_phase:
+            t, v, offset = _load_applied(path)
+            applied.append(offset)
+        else:
+            t, v = _load_waveform(path)
         amplitude, phase = _in_file(path, fundamental, t, v, args.freq, args.cycles)
         previous, _ = _in_file(path, fundamental, t, v, args.freq, args.cycles, args.cycles)
         amplitudes.append(amplitude)
@@ -601,7 +618,15 @@ def run_codes(args):
     figures = []
     for code, (amplitude, phase) in enumerate(zip(amplitudes, phases)):
         figures += [(f"amp_mv_{code}", amplitude * 1e3), (f"phase_deg_{code}", phase)]
-    figures += [("lsb_mv", lsb * 1e3), ("inl_lsb", inl), ("ampm_spread_deg", ampm_spread(phases[args.ampm_from:]))]
+    figures += [("lsb_mv", lsb * 1e3), ("inl_lsb", inl)]
+    if not args.applied_phase:
+        return figures + [("ampm_spread_deg", ampm_spread(phases[args.ampm_from:]))]
+
+    # The stage's own AM-PM is the phase at rfout less the phase that the carrier was given
+    own = [phase - offset for phase, offset in zip(phases, applied)]
+    for code, (offset, phase) in enumerate(zip(applied, own)):
+        figures += [(f"pd_deg_{code}", offset), (f"phase_nopd_deg_{code}", phase)]
+    figures += [("ampm_spread_deg", ampm_spread(own[args.ampm_from:])), ("ampm_pd_deg", ampm_spread(phases))]
     return figures
 
 
@@ -792,7 +817,8 @@ def build_parser():
     startup.set_defaults(run=run_startup)
 
     codes = commands.add_parser("codes", help="amplitude, INL and AM-PM over the amplitude codes",
-                                description="Each file holds time and the load voltage for one code. Prints "
+                                description="Each file holds time and the load voltage for one code, and "
+                                            "with --applied-phase the carrier's phase too. Prints "
                                             "amp_mv_<code>, phase_deg_<code>, lsb_mv, inl_lsb and "
                                             "ampm_spread_deg (codes AMPM_FROM to the last). Each record must "
                                             "hold twice CYCLES periods, and its amplitude over the last CYCLES "
@@ -802,6 +828,11 @@ def build_parser():
     codes.add_argument("--cycles", type=_count, required=True, help="whole periods at the end of each record")
     codes.add_argument("--codes", type=_count, default=16, help="number of codes, 16 by default")
     codes.add_argument("--ampm-from", type=_index, default=4, help="first code of the AM-PM spread, 4 by default")
+    codes.add_argument("--applied-phase", action="store_true",
+                       help="each record holds a third column, the phase (deg) that the carrier was given; "
+                            "then pd_deg_<code> and phase_nopd_deg_<code> (the phase at rfout less that) are "
+                            "printed too, ampm_spread_deg is taken from the latter, and ampm_pd_deg is the "
+                            "spread of the phase at rfout over every code")
     codes.add_argument("--settled-lsb", type=_positive_number, default=0.1,
                        help="largest change of a code's amplitude between the last two windows of CYCLES "
                             "periods, in LSB, 0.1 by default; a larger change fails")
