@@ -4,9 +4,11 @@
 // et al., "A 2.4-GHz low power polar transmitter for wireless body area network applications",
 // section 3. The envelope code picks a cascode gate voltage from the code table, and vg follows it
 // through a first-order pole whose rate is clipped at the slew limit. The AM-AM and AM-PM tables then
-// give the carrier's amplitude and phase at rfout for that vg, interpolated linearly.
-module polar_pa_model #(parameter real STEP_NS = 1.0) (
+// give the carrier's amplitude and phase at rfout for that vg, interpolated linearly. The phase word
+// that env_if sends with the code is added to the phase at once, as the phase modulator applies it.
+module polar_pa_model #(parameter real STEP_NS = 1.0, parameter real PHASE_LSB_DEG = 0.25) (
   input  logic [3:0] d,          // envelope code at the DAC pins d3..d0
+  input  logic [7:0] word,       // phase word with the code, two's complement, PHASE_LSB_DEG a step
   output real        amplitude,  // carrier amplitude at rfout, volts peak, into 50 ohm
   output real        phase       // carrier phase at rfout against the zero-code state, degrees
 );
@@ -149,12 +151,14 @@ module polar_pa_model #(parameter real STEP_NS = 1.0) (
     angle = point_phase[segment] + share * (point_phase[segment + 1] - point_phase[segment]);
   endtask
 
+  real offset;
+
   task automatic drive_outputs();
     real carrier;
     real angle;
     lookup(vg, carrier, angle);
     amplitude = carrier;
-    phase = angle - phase_zero;
+    phase = angle - phase_zero + offset;
   endtask
 
   // Envelope pole and slew
@@ -175,6 +179,7 @@ module polar_pa_model #(parameter real STEP_NS = 1.0) (
     // vg starts at code 0, where the stage rests with the DAC off
     vg = code_vg[0];
     vg_target = vg;
+    offset = 0.0;
     drive_outputs();
 
     forever begin
@@ -182,6 +187,9 @@ module polar_pa_model #(parameter real STEP_NS = 1.0) (
       // An unknown code (before reset) leaves the DAC where it was
       if (!$isunknown(d))
         vg_target = code_vg[d];
+      // An unknown word leaves the modulator's offset where it was
+      if (!$isunknown(word))
+        offset = PHASE_LSB_DEG * $signed(word);
       step = settle_share * (vg_target - vg);
       if (slew_v_per_us > 0.0 && step > largest_step)
         step = largest_step;

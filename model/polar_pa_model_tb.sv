@@ -9,7 +9,7 @@ module polar_pa_model_tb #(parameter real STEP_NS = 1.0);
   real        amplitude;
   real        phase;
 
-  polar_pa_model #(.STEP_NS(STEP_NS)) dut (.d(d), .amplitude(amplitude), .phase(phase));
+  polar_pa_model #(.STEP_NS(STEP_NS)) dut (.d(d), .word(8'd0), .amplitude(amplitude), .phase(phase));
 
   initial begin
     string codes_path;
