@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench of polar_pa: block runs at one corner, the model's tables, and the model against the transistors."""
+"""Model benches of polar_pa: block runs at one corner, the model's tables, and the model against the transistors."""
 
 import argparse
 import dataclasses
@@ -17,24 +17,45 @@ import polar_meas  # noqa: E402
 from polar_meas import MeasureError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
+DECKS = ROOT / "benches"
 MODEL_SOURCES = [ROOT / "model" / "polar_pa_model.sv", ROOT / "model" / "polar_pa_model_tb.sv"]
+STREAM_SOURCES = [ROOT / "rtl" / "env_if.sv", ROOT / "model" / "polar_pa_model.sv",
+                  ROOT / "model" / "polar_pa_stream_tb.sv"]
 
 CODES = 16
 CARRIER_HZ = 2.44e9
 CARRIER_CYCLES = 10
-SYMBOL_RATE = 600e3
+
+# env_if takes one code each 100 ns envelope clock, so eight samples a symbol make 1.25 Msym/s
+CLOCK_NS = 100.0
 SAMPLES_PER_SYMBOL = 8
+SYMBOL_RATE = 1e9 / (CLOCK_NS * SAMPLES_PER_SYMBOL)
+SAMPLES_PER_CLOCK = 20
 ROLLOFF = 0.5
 SPAN_SYMBOLS = 6
 ENVELOPE_BITS = 4
 
-# Step run: code 0 to 15 at 10 ns, back to 0 at 110 ns
+# Slew run, carrier off: code 0 to 15 at 10 ns, back to 0 at 110 ns
 STEP_UP_NS = 10.0
 STEP_DOWN_NS = 110.0
 STEP_END_NS = 210.0
 RATE_WINDOW_NS = 1.0
 # A step whose mean rate from 10% to 50% is this share of its largest rate is slew-limited
 SLEW_SHAPE = 0.85
+
+# Code runs with the carrier, as the codes bench; the reference of model_match as the pout bench
+CODE_RECORD_NS = 16.0
+REFERENCE_RECORD_NS = 20.0
+CODE_SETTLED_LSB = 0.1
+
+# Step run with the carrier: 100 ns at code 0, so that most of vb's transient after the carrier
+# starts has passed, then 250 ns at code 15. The final value is the mean of the last 20 ns, and it
+# counts only where the 20 ns that end 100 ns earlier agree with it within a quarter of an LSB.
+CARRIER_STEP_NS = 100.0
+CARRIER_END_NS = 350.0
+FINAL_WINDOW_NS = 20.0
+SETTLED_GAP_NS = 100.0
+SETTLED_LSB = 0.25
 
 
 class BenchError(Exception):
@@ -231,10 +252,14 @@ def envelope_codes(baseband, bits=ENVELOPE_BITS):
     return np.rint((2 ** bits - 1) * envelope / np.max(envelope)).astype(int)
 
 
-def matched_symbols(samples, taps, per_symbol, count):
-    """The matched filter's output at each symbol's instant."""
+def matched_symbols(samples, per_clock, count):
+    """The matched filter's output at each symbol's instant, for a stream held over each envelope clock and
+    sampled per_clock times in it. The two filters delay a symbol by one span, and a held sample's middle
+    falls half a clock after its start."""
+    taps = rrc_taps(ROLLOFF, SPAN_SYMBOLS, SAMPLES_PER_SYMBOL * per_clock)
     filtered = np.convolve(samples, taps)
-    return filtered[len(taps) - 1 + np.arange(count) * per_symbol]
+    instants = (SPAN_SYMBOLS + np.arange(count)) * SAMPLES_PER_SYMBOL * per_clock + (per_clock - 1) // 2
+    return filtered[instants]
 
 
 def evm_pct(received, reference):
@@ -268,19 +293,28 @@ def build_stream(count, seed):
 
 
 def stream_evm(stream, amplitude, phase_deg):
-    """EVM of the model's output for a stream: the ideal phase plus the model's AM-PM, its amplitude, after the
-    matched filter. Returns (against the ideal stream through the same filters, against the constellation points);
-    the first and last span of symbols, where the filters fill and empty, are left out."""
-    if len(amplitude) != len(stream.codes) or len(phase_deg) != len(stream.codes):
-        raise BenchError(f"{len(amplitude)} model samples for {len(stream.codes)} codes")
-    output = np.asarray(amplitude) * np.exp(1j * (np.angle(stream.baseband) + np.radians(phase_deg)))
+    """EVM of the model's output for a stream, from its amplitude and its phase against the stream's own,
+    each given once a code or as rows of equal samples over each code's envelope clock. Against the ideal
+    stream held over the same clocks through the same matched filter, and against the constellation points.
+    The first and last span of symbols, where the filters fill and empty, are left out."""
+    amplitude = np.asarray(amplitude, dtype=float)
+    phase_deg = np.asarray(phase_deg, dtype=float)
+    if amplitude.ndim == 1:
+        amplitude = amplitude[:, None]
+    if phase_deg.ndim == 1:
+        phase_deg = phase_deg[:, None]
+    if amplitude.ndim != 2 or amplitude.shape != phase_deg.shape or amplitude.shape[0] != len(stream.codes):
+        raise BenchError(f"model samples of shape {amplitude.shape} and {phase_deg.shape} for {len(stream.codes)} codes")
     count = len(stream.symbols)
     if count <= 2 * SPAN_SYMBOLS + 1:
         raise BenchError(f"{count} symbols are too few for filters of {SPAN_SYMBOLS} symbols")
+    per_clock = amplitude.shape[1]
+    output = amplitude * np.exp(1j * (np.angle(stream.baseband)[:, None] + np.radians(phase_deg)))
+    ideal = np.repeat(stream.baseband, per_clock)
     middle = slice(SPAN_SYMBOLS, count - SPAN_SYMBOLS)
-    received = matched_symbols(output, stream.taps, SAMPLES_PER_SYMBOL, count)[middle]
-    ideal = matched_symbols(stream.baseband, stream.taps, SAMPLES_PER_SYMBOL, count)[middle]
-    return evm_pct(received, ideal), evm_pct(received, stream.symbols[middle])
+    received = matched_symbols(output.ravel(), per_clock, count)[middle]
+    reference = matched_symbols(ideal, per_clock, count)[middle]
+    return evm_pct(received, reference), evm_pct(received, stream.symbols[middle])
 
 
 # Simulators
@@ -321,148 +355,7 @@ def echoed(text, name, where):
     return _finite(found[0], where)
 
 
-# Block runs on transistors
-
-def includes(environment):
-    return (f'.include "{environment["header"]}"\n'
-            f'.include "{environment["netlist"]}"\n')
-
-
-BIAS_DECK = """\
-* model bias: the whole stage at each code with the carrier off, a full-scale code step, and code 15 with the carrier
-@INCLUDES@
-.include "@ROOT@/ip/polar_pa.spice"
-.include "@ROOT@/ip/env_bias.spice"
-.include "@ROOT@/ip/coil.spice"
-.include "@ROOT@/benches/pad.spice"
-.param vrf=0 fc=2.44g ib=17u code=0 code_to=0
-.param bit0='code - 2*floor(code/2)'
-.param bit1='floor(code/2) - 2*floor(code/4)'
-.param bit2='floor(code/4) - 2*floor(code/8)'
-.param bit3='floor(code/8)'
-.param to0='code_to - 2*floor(code_to/2)'
-.param to1='floor(code_to/2) - 2*floor(code_to/4)'
-.param to2='floor(code_to/4) - 2*floor(code_to/8)'
-.param to3='floor(code_to/8)'
-
-vdd vdd 0 {vdd}
-vrf src 0 dc 0 sin(0 {vrf} {fc})
-rsrc src rfin 50
-iib 0 ibs dc {ib}
-rib ibs ibias 50
-
-* each bit steps from code to code_to at 10 ns and back at 110 ns, 200 ps edges
-vd0 c0 0 pwl(0 {vdd*bit0} 10n {vdd*bit0} 10.2n {vdd*to0} 110n {vdd*to0} 110.2n {vdd*bit0})
-rd0 c0 d0 50
-vd1 c1 0 pwl(0 {vdd*bit1} 10n {vdd*bit1} 10.2n {vdd*to1} 110n {vdd*to1} 110.2n {vdd*bit1})
-rd1 c1 d1 50
-vd2 c2 0 pwl(0 {vdd*bit2} 10n {vdd*bit2} 10.2n {vdd*to2} 110n {vdd*to2} 110.2n {vdd*bit2})
-rd2 c2 d2 50
-vd3 c3 0 pwl(0 {vdd*bit3} 10n {vdd*bit3} 10.2n {vdd*to3} 110n {vdd*to3} 110.2n {vdd*bit3})
-rd3 c3 d3 50
-rload rfout 0 50
-
-xdut vdd 0 rfin rfout lx ibias d0 d1 d2 d3 polar_pa
-xcoil vdd lx coil
-xpad rfout 0 pad
-
-* A code's current enters at x, so the test current does too; I_B stays at DC
-iinject 0 xdut.xbias.x dc 0 ac 1
-
-.control
-set wr_singlescale
-set wr_vecnames
-save v(rfout) v(xdut.vg) v(xdut.vb)
-
-* Code to vg, each code its own operating point. With the carrier on, the whole stage's mean
-* vg at code 15 stays within 0.6 mV of this at the five corners (vg_shift_mv, under 0.05 dB),
-* so the carrier is left off here.
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  alterparam code = $code
-  alterparam code_to = $code
-  reset
-  op
-  let vg_op = v(xdut.vg)
-  let vb_op = v(xdut.vb)
-  echo "vg_op_$code = $&vg_op"
-  echo "vb_op_$code = $&vb_op"
-  destroy all
-end
-
-* envelope pole
-foreach code 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  alterparam code = $code
-  alterparam code_to = $code
-  reset
-  ac dec 20 10k 1g
-  let gain = mag(v(xdut.vg))
-  wrdata pole_{$code}.txt gain
-  destroy all
-end
-
-* slew, carrier off
-alterparam code = 0
-alterparam code_to = 15
-reset
-tran 0.25n 210n
-wrdata step.txt v(xdut.vg)
-destroy all
-
-* the whole stage at code 15, as the pout bench runs it
-alterparam code = 15
-alterparam code_to = 15
-alterparam vrf = 0.4
-reset
-tran 10p 20n
-wrdata stage.txt v(rfout) v(xdut.vg) v(xdut.vb)
-destroy all
-.endc
-.end
-"""
-
-CHAIN_DECK = """\
-* model chain: preamplifier, cascode pair and match, with the cascode gate and vb driven by the bench
-@INCLUDES@
-.include "@ROOT@/ip/coil.spice"
-.include "@ROOT@/benches/pad.spice"
-.param vrf=0.4 fc=2.44g vgate=@VG_FIRST@ vbias=@VB@
-
-vdd vdd 0 {vdd}
-vrf src 0 dc 0 sin(0 {vrf} {fc})
-rsrc src rfin 50
-vgate gate 0 {vgate}
-rgate gate vg 50
-vbias bias 0 {vbias}
-rbias bias vb 50
-rload rfout 0 50
-
-* the stage as polar_pa wires it, without env_bias
-* vb is env_bias's operating point at this corner, from the bench. It is a DC bias decoupled in
-* pa_cascode, and the carrier moves it by at most 5 mV in the whole stage (vb_stage_avg).
-xpre rfin in in drv vdd 0 preamp
-xpa drv vb vg lx 0 pa_cascode
-xout lx rfout 0 out_match
-xdecap vdd 0 decap
-xcwg vg 0 cparasitic c=20f
-xcwd lx 0 cparasitic c=20f
-xcoil vdd lx coil
-xpad rfout 0 pad
-
-.control
-set wr_singlescale
-set wr_vecnames
-save v(rfout)
-foreach vgate @VG_LIST@
-  alterparam vgate = $vgate
-  reset
-  tran 10p 20n
-  wrdata chain_{$vgate}.txt v(rfout)
-  destroy all
-end
-.endc
-.end
-"""
-
+# Decks
 
 def fill(template, **values):
     text = template
@@ -474,14 +367,33 @@ def fill(template, **values):
     return text
 
 
+def deck(name, environment, **values):
+    """benches/model_NAME.sp with the run's models, netlist and the project root filled in."""
+    path = DECKS / f"model_{name}.sp"
+    try:
+        template = path.read_text()
+    except OSError as error:
+        raise BenchError(f"{path}: cannot be read ({error.strerror})") from None
+    return fill(template, HEADER=environment["header"], NETLIST=environment["netlist"], ROOT=ROOT, **values)
+
+
 def bias_deck(environment):
-    return fill(BIAS_DECK, INCLUDES=includes(environment), ROOT=ROOT)
+    return deck("bias", environment, UP_NS=f"{STEP_UP_NS:g}", DOWN_NS=f"{STEP_DOWN_NS:g}", END_NS=f"{STEP_END_NS:g}")
 
 
 def chain_deck(environment, grid, vb):
-    return fill(CHAIN_DECK, INCLUDES=includes(environment), ROOT=ROOT, VG_FIRST=grid[0], VB=f"{vb:.6f}",
-                VG_LIST=" ".join(grid))
+    return deck("chain", environment, VG_FIRST=grid[0], VB=f"{vb:.6f}", VG_LIST=" ".join(grid))
 
+
+def codes_deck(environment, codes, record_ns):
+    return deck("codes", environment, CODES=" ".join(str(code) for code in codes), END_NS=f"{record_ns:g}")
+
+
+def step_deck(environment):
+    return deck("step", environment, STEP_NS=f"{CARRIER_STEP_NS:g}", END_NS=f"{CARRIER_END_NS:g}")
+
+
+# Block runs on transistors
 
 def load_columns(path, count):
     try:
@@ -502,11 +414,18 @@ def carrier(path, t, v):
     return amplitude, phase, settled
 
 
+def mean_over(path, t, v):
+    try:
+        return polar_meas.mean_over(t, v, CARRIER_HZ, CARRIER_CYCLES)
+    except MeasureError as error:
+        raise BenchError(f"{path}: {error}") from None
+
+
 def run_bias(folder, environment):
     text = run_ngspice(folder, "bias", bias_deck(environment))
     # vg to 1 uV, so the PA chain's end points fall exactly on the codes at the ends
     code_vg = [round(echoed(text, f"vg_op_{code}", "bias.log"), 6) for code in range(CODES)]
-    vb = echoed(text, "vb_op_15", "bias.log")
+    vb = echoed(text, f"vb_op_{CODES - 1}", "bias.log")
 
     poles = []
     for code in range(1, CODES):
@@ -516,15 +435,7 @@ def run_bias(folder, environment):
     t, vg = load_columns(folder / "step.txt", 2)
     rise = step_rates(t, vg, STEP_UP_NS * 1e-9, STEP_DOWN_NS * 1e-9)
     fall = step_rates(t, vg, STEP_DOWN_NS * 1e-9, STEP_END_NS * 1e-9)
-
-    t, rfout, stage_vg, stage_vb = load_columns(folder / "stage.txt", 4)
-    amplitude, _, settled = carrier(folder / "stage.txt", t, rfout)
-    try:
-        means = [polar_meas.mean_over(t, v, CARRIER_HZ, CARRIER_CYCLES) for v in (stage_vg, stage_vb)]
-    except MeasureError as error:
-        raise BenchError(f"stage.txt: {error}") from None
-    return dict(code_vg=code_vg, vb=vb, poles=poles, rise=rise, fall=fall, stage_amplitude=amplitude,
-                stage_settled=settled, stage_vg=means[0], stage_vb=means[1])
+    return dict(code_vg=code_vg, vb=vb, poles=poles, rise=rise, fall=fall)
 
 
 def vg_grid(code_vg, count):
@@ -548,15 +459,137 @@ def run_chain(folder, environment, grid, vb):
     return [(vg, amplitude, float(np.degrees(phase))) for (vg, amplitude, _), phase in zip(points, phases)], drift
 
 
+@dataclasses.dataclass
+class Level:
+    amplitude: float
+    phase: float
+    earlier: float  # amplitude over the ten periods before
+    vg: float
+    vb: float
+
+
+def run_codes(folder, environment, codes, record_ns):
+    """Each code's carrier amplitude, phase and mean vg and vb over the last ten periods of its own record."""
+    run_ngspice(folder, "codes", codes_deck(environment, codes, record_ns))
+    levels = []
+    for code in codes:
+        path = folder / f"stage_{code}.txt"
+        t, rfout, vg, vb = load_columns(path, 4)
+        if not t[-1] >= record_ns * 1e-9 * (1 - 1e-6):
+            raise BenchError(f"{path}: the record ends at {t[-1] * 1e9:.4g} ns, before {record_ns:g} ns")
+        amplitude, phase, earlier = carrier(path, t, rfout)
+        levels.append(Level(amplitude, phase, earlier, mean_over(path, t, vg), mean_over(path, t, vb)))
+    return levels
+
+
+def code_lsb(amplitudes):
+    """Slope of the least-squares line through the amplitudes of codes 0 to 15."""
+    try:
+        _, lsb, _ = polar_meas.inl_lsb(amplitudes)
+    except MeasureError as error:
+        raise BenchError(str(error)) from None
+    return lsb
+
+
+def check_settled(levels, lsb, limit=CODE_SETTLED_LSB):
+    """Refuse a code whose last two windows of ten periods differ by more than `limit` LSB, as the codes bench does."""
+    for code, level in enumerate(levels):
+        drift = abs(level.amplitude - level.earlier) / lsb
+        if drift > limit:
+            raise BenchError(f"code {code}: the last two windows of {CARRIER_CYCLES} periods differ by {drift:.3g} LSB "
+                             f"(at most {limit:g}), so the record ends before the amplitude settles")
+
+
+# Settling
+
+def window_mean(t, v, stop, length):
+    """Mean of a per-cycle series over the cycles that end in (stop - length, stop]."""
+    # A hair of slack keeps a cycle that ends on the window's edge out of it
+    guard = 1e-9 * length
+    inside = (t > stop - length + guard) & (t <= stop + guard)
+    if not inside.any():
+        raise BenchError(f"no cycle ends between {(stop - length) * 1e9:.4g} and {stop * 1e9:.4g} ns")
+    return float(np.mean(v[inside]))
+
+
+def step_settling(t_end, amplitude, t_step, lsb, window=FINAL_WINDOW_NS * 1e-9, gap=SETTLED_GAP_NS * 1e-9,
+                  settled_lsb=SETTLED_LSB):
+    """Settling time of a step to within half an LSB of its final value, with that value and the settled check.
+
+    The final value is the mean over the record's last `window`. The same window `gap` earlier must agree with
+    it within `settled_lsb`, and must start after the step, or else the record ends before the step settles.
+    Returns (settling time from t_step, final value, difference of the two windows in LSB)."""
+    t_end = np.asarray(t_end, dtype=float)
+    amplitude = np.asarray(amplitude, dtype=float)
+    if t_end.ndim != 1 or t_end.shape != amplitude.shape or t_end.size < 2 or np.any(np.diff(t_end) <= 0):
+        raise BenchError("a step record needs rising times and one finite amplitude each")
+    if not (np.all(np.isfinite(t_end)) and np.all(np.isfinite(amplitude))):
+        raise BenchError("a step record needs rising times and one finite amplitude each")
+    if not lsb > 0:
+        raise BenchError(f"the LSB must be positive, got {lsb:g}")
+    stop = t_end[-1]
+    if not t_end[0] < t_step < stop - gap - window:
+        raise BenchError(f"the step at {t_step * 1e9:.4g} ns leaves less than {(gap + window) * 1e9:.4g} ns "
+                         f"of the record, which ends at {stop * 1e9:.4g} ns")
+    final = window_mean(t_end, amplitude, stop, window)
+    earlier = window_mean(t_end, amplitude, stop - gap, window)
+    drift = (final - earlier) / lsb
+    if abs(drift) > settled_lsb:
+        raise BenchError(f"the last {window * 1e9:g} ns and the {window * 1e9:g} ns {gap * 1e9:g} ns earlier differ by "
+                         f"{drift:.3g} LSB (at most {settled_lsb:g}), so the record ends before the step settles")
+    try:
+        settle = polar_meas.settling_time(t_end, amplitude, t_step, final, 0.5 * lsb)
+    except MeasureError as error:
+        raise BenchError(str(error)) from None
+    return settle, final, drift
+
+
+def code_errors_db(model, stage):
+    """Model against stage at each code in dB, signed, and the largest magnitude with its code."""
+    model = np.asarray(model, dtype=float)
+    stage = np.asarray(stage, dtype=float)
+    if model.ndim != 1 or model.shape != stage.shape or model.size < 1:
+        raise BenchError(f"{model.size} model amplitudes for {stage.size} stage amplitudes")
+    errors = [amplitude_error_db(ours, theirs) for ours, theirs in zip(model, stage)]
+    worst = int(np.argmax(np.abs(errors)))
+    return errors, abs(errors[worst]), worst
+
+
+def phase_difference(first, second):
+    """first - second in degrees, wrapped into (-180, 180]."""
+    difference = math.fmod(first - second, 360.0)
+    if difference <= -180.0:
+        difference += 360.0
+    elif difference > 180.0:
+        difference -= 360.0
+    return difference
+
+
 # The model in Icarus
 
-def compile_model(folder):
-    image = Path(folder) / "model.vvp"
-    done = _tool(["iverilog", "-g2012", "-Wall", "-o", str(image), *map(str, MODEL_SOURCES)],
-                 capture_output=True, text=True)
+def compile_sources(folder, name, sources):
+    image = Path(folder) / f"{name}.vvp"
+    done = _tool(["iverilog", "-g2012", "-Wall", "-o", str(image), *map(str, sources)], capture_output=True, text=True)
     if done.returncode != 0 or done.stdout.strip() or done.stderr.strip():
         raise BenchError(f"iverilog: {(done.stderr or done.stdout or f'exit code {done.returncode}').strip()}")
     return image
+
+
+def compile_model(folder):
+    return compile_sources(folder, "model", MODEL_SOURCES)
+
+
+def compile_stream(folder):
+    return compile_sources(folder, "stream", STREAM_SOURCES)
+
+
+def _vvp(image, arguments, folder, name, out_path):
+    out_path.unlink(missing_ok=True)
+    done = _tool(["vvp", "-n", str(image), *arguments], capture_output=True, text=True)
+    said = (done.stdout + done.stderr).strip()
+    (Path(folder) / f"{name}.log").write_text(said + "\n")
+    if done.returncode != 0 or "FATAL" in said or not out_path.exists():
+        raise BenchError(f"the model run {name} stopped: {said[:300]}")
 
 
 def play(image, tables_path, codes, period_ns, folder, name, samples=1):
@@ -566,14 +599,8 @@ def play(image, tables_path, codes, period_ns, folder, name, samples=1):
     codes_path = folder / f"{name}_codes.txt"
     out_path = folder / f"{name}_out.txt"
     codes_path.write_text("".join(f"{int(code)}\n" for code in codes))
-    out_path.unlink(missing_ok=True)
-    done = _tool(["vvp", "-n", str(image), f"+tables={tables_path}", f"+codes={codes_path}",
-                  f"+period_ns={period_ns:.6f}", f"+samples={samples}", f"+out={out_path}"],
-                 capture_output=True, text=True)
-    said = (done.stdout + done.stderr).strip()
-    (folder / f"{name}.log").write_text(said + "\n")
-    if done.returncode != 0 or "FATAL" in said or not out_path.exists():
-        raise BenchError(f"the model run {name} stopped: {said[:300]}")
+    _vvp(image, [f"+tables={tables_path}", f"+codes={codes_path}", f"+period_ns={period_ns:.6f}",
+                 f"+samples={samples}", f"+out={out_path}"], folder, name, out_path)
     rows = [line.split() for line in out_path.read_text().splitlines() if line.strip()]
     expected = [code for code in codes for _ in range(samples)]
     if len(rows) != len(expected) or any(len(row) != 4 or row[1] != str(code) for row, code in zip(rows, expected)):
@@ -582,7 +609,85 @@ def play(image, tables_path, codes, period_ns, folder, name, samples=1):
     return values[:, 0], values[:, 1], values[:, 2]
 
 
-# Bench
+@dataclasses.dataclass
+class StreamRecord:
+    words: list        # the table that env_if played, read back through its register port
+    time_ns: np.ndarray
+    word: np.ndarray   # env_if's phase word at each sample
+    amplitude: np.ndarray
+    phase: np.ndarray  # the model's phase, its AM-PM plus the word
+
+
+def read_stream_record(path, codes, phases, samples):
+    """The stream testbench's output: 16 words read back, then `samples` rows a code, each checked against
+    the code and carrier phase that were sent. Arrays are of shape (codes, samples)."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"{path}: cannot be read ({error.strerror})") from None
+    words = {}
+    rows = []
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        where = f"{path}:{number}"
+        if fields[:1] == ["word"] and len(fields) == 3 and not rows:
+            entry, value = (int(_finite(field, where)) for field in fields[1:])
+            if entry in words or not 0 <= entry < CODES:
+                raise BenchError(f"{where}: table entry {fields[1]} given twice or out of range")
+            words[entry] = value
+        elif fields[:1] == ["sample"] and len(fields) == 9:
+            rows.append([_finite(field, where) for field in fields[1:]])
+        else:
+            raise BenchError(f"{where}: '{line}' is neither a table word before the samples nor a sample")
+    if sorted(words) != list(range(CODES)):
+        raise BenchError(f"{path}: {len(words)} table words read back, {CODES} expected")
+    table = [words[entry] for entry in range(CODES)]
+    if len(rows) != len(codes) * samples:
+        raise BenchError(f"{path}: {len(rows)} samples for {len(codes)} codes of {samples}")
+    values = np.array(rows).reshape(len(codes), samples, 8)
+    index, sample, time_ns, d, word, amplitude, phase, sent = np.moveaxis(values, 2, 0)
+    if np.any(index != np.arange(len(codes))[:, None]) or np.any(sample != np.arange(samples)[None, :]):
+        raise BenchError(f"{path}: samples out of order")
+    if np.any(np.diff(time_ns.ravel()) <= 0):
+        raise BenchError(f"{path}: sample times do not rise")
+    wrong = np.argwhere(d != np.asarray(codes)[:, None])
+    if wrong.size:
+        index, sample = wrong[0]
+        raise BenchError(f"{path}: sample {index} reached the model as code {int(d[index, sample])}, "
+                         f"{int(codes[index])} was sent")
+    if np.any(word != np.asarray(table)[d.astype(int)]):
+        raise BenchError(f"{path}: env_if's phase word differs from the table entry of its code")
+    if np.any(np.abs(sent - np.asarray(phases)[:, None]) > 1e-6):
+        raise BenchError(f"{path}: the carrier phase applied differs from the stream's")
+    return StreamRecord(table, time_ns, word, amplitude, phase)
+
+
+def play_stream(image, tables_path, stream, folder, name, samples=SAMPLES_PER_CLOCK, words=None):
+    """The stream's codes through env_if into the model, env_if's default table or `words` written through
+    its register port, sampled `samples` times each envelope clock."""
+    folder = Path(folder)
+    if samples < 1 or CLOCK_NS / samples != int(CLOCK_NS / samples):
+        raise BenchError(f"{samples} samples a clock do not fall on whole nanoseconds")
+    stream_path = folder / f"{name}_stream.txt"
+    out_path = folder / f"{name}_out.txt"
+    phases = np.degrees(np.angle(stream.baseband))
+    stream_path.write_text("".join(f"{int(code)} {phase:.9f}\n" for code, phase in zip(stream.codes, phases)))
+    arguments = [f"+tables={tables_path}", f"+stream={stream_path}", f"+samples={samples}", f"+out={out_path}"]
+    if words is not None:
+        if len(words) != CODES or any(int(word) != word or not -128 <= word <= 127 for word in words):
+            raise BenchError(f"a table needs {CODES} whole words from -128 to 127")
+        words_path = folder / f"{name}_words.txt"
+        words_path.write_text("".join(f"{int(word)}\n" for word in words))
+        arguments.append(f"+words={words_path}")
+    _vvp(image, arguments, folder, name, out_path)
+    record = read_stream_record(out_path, stream.codes, np.round(phases, 9), samples)
+    if words is not None and record.words != [int(word) for word in words]:
+        raise BenchError(f"{out_path}: the table read back, {record.words}, is not the one written")
+    return record
+
+
+# Benches
 
 def environment_of(names):
     missing = [name for name in names if not os.environ.get(name)]
@@ -596,63 +701,153 @@ def cpu_seconds():
     return own.user + own.system + own.children_user + own.children_system
 
 
-def run(args):
-    environment = environment_of(["SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"])
-    folder = Path(environment["dir"])
-
+def characterise(folder, environment, points):
+    """The block runs, the tables file they give, read back by the model's rules, and the model's settled
+    output at every code."""
     bias = run_bias(folder, environment)
-    grid = vg_grid(bias["code_vg"], args.points)
-    points, chain_drift = run_chain(folder, environment, grid, bias["vb"])
+    grid = vg_grid(bias["code_vg"], points)
+    chain, chain_drift = run_chain(folder, environment, grid, bias["vb"])
 
     # The model takes one pole, that of the slowest code, which the envelope_bw row judges too.
     # Its one slew limit is the slower of the slew-limited steps: the rise, where M4's fixed
     # current charges Cdec, at every corner run so far. M3 discharges vg about 2.5 times faster,
     # which the model's one limit does not show.
     limits = [rate for rate, shape in (bias["rise"], bias["fall"]) if shape >= SLEW_SHAPE]
-    tables = Tables(max(bias["poles"]), min(limits, default=0.0), bias["code_vg"], points)
+    tables = Tables(max(bias["poles"]), min(limits, default=0.0), bias["code_vg"], chain)
     tables_path = folder / "tables.txt"
     write_tables(tables_path, tables, f"polar_pa model tables at {environment['corner']}, written by tools/model_bench.py")
     tables = read_tables(tables_path)
 
     image = compile_model(folder)
+    _, static_amplitude, static_phase = play(image, tables_path, list(range(CODES)), settle_ns(tables), folder, "static")
+    return dict(bias=bias, tables=tables, tables_path=tables_path, image=image, chain_drift=chain_drift,
+                static_amplitude=static_amplitude, static_phase=static_phase)
+
+
+def settle_ns(tables):
+    """A hold long enough for the model to settle from any code to any other."""
     swing = max(tables.code_vg) - min(tables.code_vg)
-    hold_ns = 50 * tables.pole_ns + (2e3 * swing / tables.slew_v_per_us if tables.slew_v_per_us > 0 else 0) + 100
-    _, static_amplitude, static_phase = play(image, tables_path, list(range(CODES)), hold_ns, folder, "static")
+    return 50 * tables.pole_ns + (2e3 * swing / tables.slew_v_per_us if tables.slew_v_per_us > 0 else 0) + 100
 
-    stream = build_stream(args.symbols, args.seed)
-    _, stream_amplitude, stream_phase = play(image, tables_path, stream.codes,
-                                          1e9 / (SYMBOL_RATE * SAMPLES_PER_SYMBOL), folder, "stream")
-    evm, evm_points = stream_evm(stream, stream_amplitude, stream_phase)
 
-    error_db = amplitude_error_db(static_amplitude[-1], bias["stage_amplitude"])
-    step, lsb = min_step_lsb(static_amplitude)
-
-    figures = [("amp_err_db", abs(error_db)), ("amp_err_signed_db", error_db),
-               ("amp_model_mv", 1e3 * static_amplitude[-1]), ("amp_stage_mv", 1e3 * bias["stage_amplitude"]),
-               ("stage_drift_mv", 1e3 * (bias["stage_amplitude"] - bias["stage_settled"])),
-               ("chain_drift_max_mv", 1e3 * chain_drift),
-               ("vg_stage_avg", bias["stage_vg"]), ("vg_shift_mv", 1e3 * (bias["stage_vg"] - tables.code_vg[-1])),
-               ("vb_v", bias["vb"]), ("vb_stage_avg", bias["stage_vb"]),
-               ("evm_pct", evm), ("evm_points_pct", evm_points), ("evm_symbols", args.symbols - 2 * SPAN_SYMBOLS),
-               ("min_step_lsb", step), ("lsb_mv", 1e3 * lsb),
-               ("pole_ns", tables.pole_ns), ("slew_v_per_us", tables.slew_v_per_us),
+def table_figures(model):
+    bias, tables = model["bias"], model["tables"]
+    figures = [("pole_ns", tables.pole_ns), ("slew_v_per_us", tables.slew_v_per_us),
                ("rise_v_per_us", bias["rise"][0]), ("rise_shape", bias["rise"][1]),
-               ("fall_v_per_us", bias["fall"][0]), ("fall_shape", bias["fall"][1])]
+               ("fall_v_per_us", bias["fall"][0]), ("fall_shape", bias["fall"][1]),
+               ("chain_drift_max_mv", 1e3 * model["chain_drift"]), ("vb_v", bias["vb"])]
     figures += [(f"pole_ns_{code}", pole) for code, pole in enumerate(bias["poles"], 1)]
     figures += [(f"vg_code_{code}", vg) for code, vg in enumerate(tables.code_vg)]
-    figures += [(f"model_amp_mv_{code}", 1e3 * value) for code, value in enumerate(static_amplitude)]
-    figures += [(f"model_phase_deg_{code}", value) for code, value in enumerate(static_phase)]
-    for index, (vg, amplitude, phase) in enumerate(tables.points):
-        figures += [(f"am_vg_{index}", vg), (f"am_amp_mv_{index}", 1e3 * amplitude), (f"am_phase_deg_{index}", phase)]
+    figures += [(f"model_amp_mv_{code}", 1e3 * value) for code, value in enumerate(model["static_amplitude"])]
+    figures += [(f"model_phase_deg_{code}", value) for code, value in enumerate(model["static_phase"])]
     return figures
+
+
+def run_model(args, environment, folder):
+    model = characterise(folder, environment, args.points)
+    tables, static_amplitude = model["tables"], model["static_amplitude"]
+    reference, = run_codes(folder, environment, [CODES - 1], REFERENCE_RECORD_NS)
+
+    # The stream through env_if, with its default table after reset and with the table written to zero
+    stream = build_stream(args.symbols, args.seed)
+    image = compile_stream(folder)
+    runs = {}
+    for name, words in (("stream", None), ("stream_nopd", [0] * CODES)):
+        record = play_stream(image, model["tables_path"], stream, folder, name, words=words)
+        runs[name] = (record, stream_evm(stream, record.amplitude, record.phase))
+    default_words = runs["stream"][0].words
+
+    error_db = amplitude_error_db(static_amplitude[-1], reference.amplitude)
+    step, lsb = min_step_lsb(static_amplitude)
+    figures = [("amp_err_db", abs(error_db)), ("amp_err_signed_db", error_db),
+               ("amp_model_mv", 1e3 * static_amplitude[-1]), ("amp_stage_mv", 1e3 * reference.amplitude),
+               ("stage_drift_mv", 1e3 * (reference.amplitude - reference.earlier)),
+               ("vg_stage_avg", reference.vg), ("vg_shift_mv", 1e3 * (reference.vg - tables.code_vg[-1])),
+               ("vb_stage_avg", reference.vb),
+               ("evm_pct", runs["stream"][1][0]), ("evm_points_pct", runs["stream"][1][1]),
+               ("evm_nopd_pct", runs["stream_nopd"][1][0]), ("evm_nopd_points_pct", runs["stream_nopd"][1][1]),
+               ("evm_symbols", args.symbols - 2 * SPAN_SYMBOLS), ("symbol_rate_ksps", SYMBOL_RATE / 1e3),
+               ("samples_per_clock", SAMPLES_PER_CLOCK),
+               ("min_step_lsb", step), ("lsb_mv", 1e3 * lsb)]
+    figures += [(f"pd_word_{code}", word) for code, word in enumerate(default_words)]
+    return figures + table_figures(model)
+
+
+def run_model_codes(args, environment, folder):
+    model = characterise(folder, environment, args.points)
+    tables, static_amplitude, static_phase = model["tables"], model["static_amplitude"], model["static_phase"]
+
+    # Every code from its own operating point, against the model's settled output
+    levels = run_codes(folder, environment, list(range(CODES)), CODE_RECORD_NS)
+    stage_amplitude = [level.amplitude for level in levels]
+    lsb = code_lsb(stage_amplitude)
+    check_settled(levels, lsb)
+    errors, worst, worst_code = code_errors_db(static_amplitude, stage_amplitude)
+    phase_errors = [phase_difference(static_phase[code], phase_difference(level.phase, levels[0].phase))
+                    for code, level in enumerate(levels)]
+
+    # The step on transistors, from code 0 with the carrier running
+    run_ngspice(folder, "step", step_deck(environment))
+    path = folder / "step.txt"
+    t, rfout, vg, vb = load_columns(path, 4)
+    if not t[-1] >= CARRIER_END_NS * 1e-9 * (1 - 1e-6):
+        raise BenchError(f"{path}: the record ends at {t[-1] * 1e9:.4g} ns, before {CARRIER_END_NS:g} ns")
+    try:
+        t_end, envelope = polar_meas.envelope(t, rfout, CARRIER_HZ)
+    except MeasureError as error:
+        raise BenchError(f"{path}: {error}") from None
+    # The code's edge starts at t_step and takes 0.2 ns; the step is timed from its middle
+    t_step = CARRIER_STEP_NS * 1e-9 + 0.1e-9
+    settle, final, drift = step_settling(t_end, envelope, t_step, lsb)
+    start = window_mean(t_end, envelope, CARRIER_STEP_NS * 1e-9, FINAL_WINDOW_NS * 1e-9)
+    vb_end = mean_over(path, t, vb)
+    vg_end = mean_over(path, t, vg)
+    earlier = t <= t[-1] - SETTLED_GAP_NS * 1e-9
+    vb_earlier = mean_over(path, t[earlier], vb[earlier])
+
+    # The model's step, from code 0 settled, to its own settled code 15 within half its own LSB
+    period_ns = CARRIER_END_NS - CARRIER_STEP_NS
+    times, amplitude, _ = play(model["image"], model["tables_path"], [0, CODES - 1], period_ns, folder, "step_model",
+                               samples=int(4 * period_ns))
+    _, model_lsb = min_step_lsb(static_amplitude)
+    try:
+        model_settle = polar_meas.settling_time(times * 1e-9, amplitude, (0.5 + period_ns) * 1e-9,
+                                                static_amplitude[-1], 0.5 * model_lsb)
+    except MeasureError as error:
+        raise BenchError(f"model step: {error}") from None
+    if abs(amplitude[-1] - static_amplitude[-1]) > 0.5 * model_lsb:
+        raise BenchError(f"the model's step ends {(amplitude[-1] - static_amplitude[-1]) / model_lsb:.3g} LSB from "
+                         f"its settled code {CODES - 1} within {period_ns:g} ns")
+
+    figures = [("code_err_max_db", worst), ("code_err_max_at", worst_code)]
+    figures += [(f"code_err_db_{code}", error) for code, error in enumerate(errors)]
+    figures += [(f"stage_amp_mv_{code}", 1e3 * value) for code, value in enumerate(stage_amplitude)]
+    figures += [(f"phase_err_deg_{code}", error) for code, error in enumerate(phase_errors)]
+    figures += [("phase_err_max_deg", float(np.max(np.abs(phase_errors)))), ("lsb_mv", 1e3 * lsb),
+                ("model_lsb_mv", 1e3 * model_lsb),
+                ("step_settle_diff_ns", abs(model_settle - settle) * 1e9),
+                ("step_settle_signed_ns", (model_settle - settle) * 1e9),
+                ("step_settle_ns", settle * 1e9), ("model_settle_ns", model_settle * 1e9),
+                ("step_start_mv", 1e3 * start), ("step_final_mv", 1e3 * final), ("step_drift_lsb", drift),
+                ("record_ns", CARRIER_END_NS), ("step_at_ns", CARRIER_STEP_NS),
+                ("vb_settled_v", vb_end), ("vb_shift_mv", 1e3 * (vb_end - model["bias"]["vb"])),
+                ("vb_drift_mv", 1e3 * (vb_end - vb_earlier)),
+                ("vg_settled_v", vg_end), ("vg_shift_mv", 1e3 * (vg_end - tables.code_vg[-1]))]
+    return figures + table_figures(model)
+
+
+BENCHES = {"model": run_model, "codes": run_model_codes}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="model_bench.py",
         description="Characterise env_bias and the PA chain at the corner that signoff sets, write the model's "
-                    "tables to $SIGNOFF_DIR/tables.txt, run polar_pa_model in Icarus, and print its figures.")
+                    "tables to $SIGNOFF_DIR/tables.txt, and run polar_pa_model in Icarus against the transistors. "
+                    "'model' compares code 15 with the whole stage and plays a symbol stream through env_if; "
+                    "'codes' compares every code and a code step with the whole stage.")
     least = 2 * SPAN_SYMBOLS + 2
+    parser.add_argument("bench", choices=sorted(BENCHES), help="which comparison to run")
     parser.add_argument("--points", type=polar_meas._whole_number(2, "must be at least 2"), default=21,
                         help="vg points of the PA chain, 21 by default")
     parser.add_argument("--symbols", type=polar_meas._whole_number(least, f"must be at least {least}"), default=400,
@@ -663,7 +858,8 @@ def main(argv=None):
 
     started = cpu_seconds()
     try:
-        figures = run(args)
+        environment = environment_of(["SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"])
+        figures = BENCHES[args.bench](args, environment, Path(environment["dir"]))
     except BenchError as error:
         print(f"model_bench.py: {' '.join(str(error).split())}", file=sys.stderr)
         return 1
