@@ -1,6 +1,10 @@
 """Known-answer tests of tools/model_bench.py and of the real-number model in Icarus."""
 
+import contextlib
+import io
 import math
+import os
+import re
 import shutil
 import sys
 import tempfile
@@ -347,23 +351,427 @@ class ModelTest(unittest.TestCase):
                     self.play(name, [0, 15], 20, 1)
 
 
+class FullRateEvmTest(unittest.TestCase):
+    """The EVM at several samples a clock, against the stream held over each clock."""
+
+    PER_CLOCK = 20
+
+    def setUp(self):
+        self.stream = bench.build_stream(200, seed=1)
+        self.envelope = np.abs(self.stream.baseband)
+
+    def held(self, values):
+        return np.repeat(np.asarray(values, dtype=float)[:, None], self.PER_CLOCK, axis=1)
+
+    def delayed(self, samples):
+        # the held envelope, late by `samples` of the fine grid
+        fine = self.held(self.envelope).ravel()
+        fine = np.concatenate([np.full(samples, fine[0]), fine[:fine.size - samples]])
+        return fine.reshape(-1, self.PER_CLOCK)
+
+    def test_held_ideal_stream(self):
+        ideal, points = bench.stream_evm(self.stream, self.held(self.envelope), self.held(np.zeros(self.envelope.size)))
+        self.assertLess(ideal, 1e-9)
+        _, points_once = bench.stream_evm(self.stream, self.envelope, np.zeros(self.envelope.size))
+        # the hold adds little intersymbol interference of its own against the points
+        self.assertAlmostEqual(points, points_once, delta=0.1 * points_once)
+
+    def test_held_codes_match_one_sample_a_code(self):
+        # A held error is the same error once a code through a filter that is nearly flat over a clock
+        codes = self.stream.codes.astype(float)
+        full, _ = bench.stream_evm(self.stream, self.held(codes), self.held(np.zeros(codes.size)))
+        once, _ = bench.stream_evm(self.stream, codes, np.zeros(codes.size))
+        self.assertGreater(once, 0.7)
+        self.assertAlmostEqual(full, once, delta=0.05 * once)
+
+    def test_constant_phase_ignored(self):
+        ideal, _ = bench.stream_evm(self.stream, self.held(self.envelope), self.held(np.full(self.envelope.size, -30.0)))
+        self.assertLess(ideal, 1e-9)
+
+    def test_late_envelope_grows_with_its_delay(self):
+        # The envelope late against the phase: for small delays the error is the delay times the
+        # envelope's slope, so twice the delay gives twice the EVM
+        phase = self.held(np.zeros(self.envelope.size))
+        one, _ = bench.stream_evm(self.stream, self.delayed(2), phase)
+        two, _ = bench.stream_evm(self.stream, self.delayed(4), phase)
+        self.assertGreater(one, 0.1)
+        self.assertAlmostEqual(two / one, 2.0, delta=0.1)
+
+    def test_every_sample_counts(self):
+        # AM-PM on one sample of each clock gives a twentieth of the error vector of the same AM-PM on all
+        bent = self.held(5 * self.envelope / self.envelope.max())
+        one = np.zeros(bent.shape)
+        one[:, 7] = bent[:, 7]
+        every, _ = bench.stream_evm(self.stream, self.held(self.envelope), bent)
+        single, _ = bench.stream_evm(self.stream, self.held(self.envelope), one)
+        self.assertGreater(every, 0.2)
+        self.assertAlmostEqual(single / every, 1 / self.PER_CLOCK, delta=0.1 / self.PER_CLOCK)
+
+    def test_bad_shapes(self):
+        with self.assertRaises(bench.BenchError):
+            bench.stream_evm(self.stream, self.held(self.envelope), self.held(self.envelope)[:, :5])
+        with self.assertRaises(bench.BenchError):
+            bench.stream_evm(self.stream, self.held(self.envelope)[:-1], self.held(self.envelope)[:-1])
+
+
+def model_reference(stream, tables, per_clock, step_ns=1.0):
+    """Python copy of the model's pole and slew for a stream through env_if, sampled as the stream testbench
+    samples it: vg updates once a model step, the code reaches it at the first update after its clock edge, and
+    sample j of a clock is taken (j + 0.5) clock/per_clock plus a quarter step after that edge, which lies half a
+    step off the grid. The tables' points must be a line
+    in vg with no phase."""
+    steps = int(round(bench.CLOCK_NS / step_ns))
+    share = 1 - math.exp(-step_ns / tables.pole_ns) if tables.pole_ns > 0 else 1.0
+    largest = tables.slew_v_per_us * step_ns * 1e-3
+    (vg_low, amp_low, _), (vg_high, amp_high, _) = tables.points[0], tables.points[-1]
+    vg = tables.code_vg[0]
+    samples = []
+    for code in stream.codes:
+        target = tables.code_vg[code]
+        trace = []
+        for _ in range(steps):
+            step = share * (target - vg)
+            if largest > 0:
+                step = min(max(step, -largest), largest)
+            vg += step
+            trace.append(vg)
+        samples.append([trace[math.floor((sample + 0.5) * steps / per_clock + 0.75) - 1] for sample in range(per_clock)])
+    vg = np.array(samples)
+    return amp_low + (vg - vg_low) * (amp_high - amp_low) / (vg_high - vg_low)
+
+
+class StreamModelTest(unittest.TestCase):
+    """The stream through env_if (rtl/env_if.sv) and the model in Icarus; without iverilog these fail."""
+
+    SYMBOLS = 40
+    PER_CLOCK = 10
+
+    @classmethod
+    def setUpClass(cls):
+        cls.folder = tempfile.TemporaryDirectory()
+        cls.image = None
+        if shutil.which("iverilog") and shutil.which("vvp"):
+            cls.image = bench.compile_stream(cls.folder.name)
+        cls.stream = bench.build_stream(cls.SYMBOLS, seed=1)
+
+    @classmethod
+    def tearDownClass(cls):
+        cls.folder.cleanup()
+
+    def setUp(self):
+        if self.image is None:
+            self.fail("iverilog and vvp are needed to run the model")
+
+    def tables_with(self, case, **values):
+        text = (CASES / case).read_text()
+        for key, value in values.items():
+            text = re.sub(rf"(?m)^{key} .*$", f"{key} {value}", text)
+        path = Path(self.folder.name) / f"tables_{len(list(Path(self.folder.name).glob('tables_*')))}.txt"
+        path.write_text(text)
+        return path
+
+    def play(self, tables_path, words=None):
+        record = bench.play_stream(self.image, tables_path, self.stream, self.folder.name, "play", self.PER_CLOCK, words)
+        return record, bench.stream_evm(self.stream, record.amplitude, record.phase)[0]
+
+    def test_linear_path_gives_the_codes_alone(self):
+        record, evm = self.play(CASES / "model_linear.txt")
+        np.testing.assert_allclose(record.amplitude, 0.02 * self.stream.codes[:, None] * np.ones(self.PER_CLOCK), atol=1e-9)
+        np.testing.assert_allclose(record.phase, 0, atol=1e-9)
+        codes = self.stream.codes.astype(float)
+        expected, _ = bench.stream_evm(self.stream, np.repeat(codes[:, None], self.PER_CLOCK, axis=1),
+                                       np.zeros((codes.size, self.PER_CLOCK)))
+        self.assertAlmostEqual(evm, expected, places=6)
+        # ten samples a clock, a clock apart
+        self.assertAlmostEqual(float(np.mean(np.diff(record.time_ns[:, 0]))), bench.CLOCK_NS, places=6)
+        self.assertAlmostEqual(float(np.mean(np.diff(record.time_ns, axis=1))), bench.CLOCK_NS / self.PER_CLOCK, places=6)
+
+    def test_pole_moves_the_evm(self):
+        _, still = self.play(self.tables_with("model_linear.txt", pole_ns=0))
+        results = {}
+        for pole in (10, 40):
+            with self.subTest(pole=pole):
+                path = self.tables_with("model_linear.txt", pole_ns=pole)
+                record, results[pole] = self.play(path)
+                expected = model_reference(self.stream, bench.read_tables(path), self.PER_CLOCK)
+                np.testing.assert_allclose(record.amplitude, expected, atol=1e-9)
+                reference, _ = bench.stream_evm(self.stream, expected, np.zeros(expected.shape))
+                self.assertAlmostEqual(results[pole], reference, places=6)
+        self.assertGreater(results[10], still + 0.1)
+        self.assertGreater(results[40], 1.5 * results[10])
+
+    def test_slew_limit_moves_the_evm(self):
+        # 20 mV a code: a few codes a clock take tens of nanoseconds at 2 V/us, and a few at 20 V/us
+        _, free = self.play(self.tables_with("model_linear.txt", slew_v_per_us=0))
+        results = {}
+        for slew in (2, 4, 20):
+            path = self.tables_with("model_linear.txt", slew_v_per_us=slew)
+            record, results[slew] = self.play(path)
+            expected = model_reference(self.stream, bench.read_tables(path), self.PER_CLOCK)
+            np.testing.assert_allclose(record.amplitude, expected, atol=1e-9)
+        self.assertGreater(results[2], free + 0.15)
+        self.assertGreater(results[2], results[4] + 0.1)
+        self.assertAlmostEqual(results[20], free, delta=0.01)
+
+    def test_words_add_to_the_phase(self):
+        # 2 deg a code of AM-PM, and words of -8 a code (-2 deg) take it out exactly
+        codes = self.stream.codes[:, None]
+        record, bent = self.play(CASES / "model_ampm.txt", words=[0] * 16)
+        self.assertEqual(record.words, [0] * 16)
+        np.testing.assert_allclose(record.phase, 2.0 * codes * np.ones(self.PER_CLOCK), atol=1e-9)
+        record, corrected = self.play(CASES / "model_ampm.txt", words=[-8 * code for code in range(16)])
+        self.assertEqual(record.words, [-8 * code for code in range(16)])
+        np.testing.assert_array_equal(record.word, -8 * codes * np.ones(self.PER_CLOCK))
+        np.testing.assert_allclose(record.phase, 0, atol=1e-9)
+        _, linear = self.play(CASES / "model_linear.txt")
+        self.assertAlmostEqual(corrected, linear, places=9)
+        self.assertGreater(bent, linear + 0.5)
+        # a word of +40 on every code turns the whole carrier by 10 deg, which the EVM ignores
+        record, turned = self.play(CASES / "model_linear.txt", words=[40] * 16)
+        np.testing.assert_allclose(record.phase, 10.0, atol=1e-9)
+        self.assertAlmostEqual(turned, linear, places=9)
+
+    def test_default_table_after_reset(self):
+        record, _ = self.play(CASES / "model_linear.txt")
+        self.assertEqual(len(record.words), 16)
+        self.assertTrue(all(-128 <= word <= 127 for word in record.words))
+        np.testing.assert_array_equal(record.word, np.asarray(record.words)[self.stream.codes][:, None]
+                                      * np.ones(self.PER_CLOCK))
+
+    def run_testbench(self, *arguments):
+        out = Path(self.folder.name) / "bad_out.txt"
+        bench._vvp(self.image, [f"+tables={CASES / 'model_linear.txt'}", f"+out={out}", *arguments],
+                   self.folder.name, "bad", out)
+
+    def test_bad_inputs_stop_the_run(self):
+        for arguments, message in (((f"+stream={CASES / 'no_such_stream.txt'}", "+samples=10"), "cannot open the stream file"),
+                                   ((f"+stream={CASES / 'model_stream_garbled.txt'}", "+samples=10"),
+                                    "model_stream_garbled.txt:3: .* is not a code"),
+                                   ((f"+stream={CASES / 'model_stream_code.txt'}", "+samples=10"),
+                                    "model_stream_code.txt:3: .* is not a code"),
+                                   ((f"+stream={CASES / 'empty.txt'}", "+samples=10"), "no samples"),
+                                   ((f"+stream={CASES / 'model_stream_garbled.txt'}",), r"\+samples must be given"),
+                                   ((f"+stream={CASES / 'model_stream_garbled.txt'}", "+samples=200"), r"\+samples must be given"),
+                                   (("+samples=10",), r"no \+stream"),
+                                   ((f"+stream={CASES / 'model_linear_stream.txt'}", "+samples=10",
+                                     f"+words={CASES / 'model_words_short.txt'}"), "15 words, 16 expected"),
+                                   ((f"+stream={CASES / 'model_linear_stream.txt'}", "+samples=10",
+                                     f"+words={CASES / 'model_words_range.txt'}"), "model_words_range.txt:7: .* not a phase word"),
+                                   ((f"+stream={CASES / 'model_linear_stream.txt'}", "+samples=10",
+                                     f"+words={CASES / 'no_such_words.txt'}"), "cannot open the words file")):
+            with self.subTest(message):
+                with self.assertRaisesRegex(bench.BenchError, message):
+                    self.run_testbench(*arguments)
+
+    def test_bad_tables_stop_the_run(self):
+        with self.assertRaisesRegex(bench.BenchError, "code 7 is missing"):
+            bench.play_stream(self.image, CASES / "model_missing_code.txt", self.stream, self.folder.name, "play", 10)
+
+    def test_bad_table_words_refused(self):
+        for words in ([0] * 15, [0] * 15 + [128], [0] * 15 + [0.5]):
+            with self.assertRaises(bench.BenchError):
+                bench.play_stream(self.image, CASES / "model_linear.txt", self.stream, self.folder.name, "play", 10, words)
+        with self.assertRaises(bench.BenchError):
+            bench.play_stream(self.image, CASES / "model_linear.txt", self.stream, self.folder.name, "play", 30)
+
+
+class StreamRecordTest(unittest.TestCase):
+    CODES = [3, 15]
+    PHASES = [10.0, -20.0]
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.path = Path(self.folder.name) / "record.txt"
+        self.good = (CASES / "model_stream_record.txt").read_text()
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def test_good_record(self):
+        record = bench.read_stream_record(CASES / "model_stream_record.txt", self.CODES, self.PHASES, 2)
+        self.assertEqual(record.words, [-4 * entry for entry in range(16)])
+        np.testing.assert_array_equal(record.amplitude, [[0.06, 0.06], [0.3, 0.3]])
+        np.testing.assert_array_equal(record.phase, [[3, 3], [15, 15]])
+        np.testing.assert_array_equal(record.word, [[-12, -12], [-60, -60]])
+
+    def test_bad_records(self):
+        for change, message in ((("word 7 -28\n", ""), "15 table words"),
+                                (("word 7 -28", "word 6 -28"), "given twice"),
+                                (("sample 1 1 3800.2500 15", "sample 1 1 3800.2500 14"), "reached the model as code 14"),
+                                (("sample 1 0 3750.2500 15 -60", "sample 1 0 3750.2500 15 -56"), "phase word differs"),
+                                (("3.000000000e-01 1.500000000e+01 -2.000000000e+01\nsample 1 1",
+                                  "3.000000000e-01 1.500000000e+01 -2.100000000e+01\nsample 1 1"), "carrier phase"),
+                                (("sample 1 1 3800.2500", "sample 1 0 3800.2500"), "out of order"),
+                                (("sample 1 1 3800.2500", "sample 1 1 3700.2500"), "do not rise"),
+                                (("6.000000000e-02 3.000000000e+00 1.000000000e+01\nsample 0 1",
+                                  "6.0OO000000e-02 3.000000000e+00 1.000000000e+01\nsample 0 1"), "is not a number"),
+                                (("sample 1 1 3800.2500 15 -60 3.000000000e-01 1.500000000e+01 -2.000000000e+01\n", ""),
+                                 "3 samples for 2 codes of 2"),
+                                (("sample 1 0", "word 0 0\nsample 1 0"), "neither a table word"),
+                                (("word 3 -12", "word 3 -12 0"), "neither a table word")):
+            with self.subTest(change[1]):
+                self.assertIn(change[0], self.good)
+                self.path.write_text(self.good.replace(change[0], change[1], 1))
+                with self.assertRaisesRegex(bench.BenchError, message):
+                    bench.read_stream_record(self.path, self.CODES, self.PHASES, 2)
+
+    def test_missing_record(self):
+        with self.assertRaisesRegex(bench.BenchError, "cannot be read"):
+            bench.read_stream_record(CASES / "no_such_record.txt", self.CODES, self.PHASES, 2)
+
+
+def cycle_record(waveform, start=0.0, stop=350e-9):
+    """Per-cycle times (each carrier period's end) and an amplitude given as a function of time."""
+    t_end = start + np.arange(1, int((stop - start) * bench.CARRIER_HZ) + 1) / bench.CARRIER_HZ
+    return t_end, np.array([waveform(t) for t in t_end])
+
+
+class SettlingTest(unittest.TestCase):
+    LSB = 0.02
+    STEP = 100e-9
+
+    def pole(self, tau, low=0.05, high=0.35):
+        return lambda t: low if t <= self.STEP else high + (low - high) * math.exp(-(t - self.STEP) / tau)
+
+    def test_pole_in_both_directions(self):
+        # 15 LSB through a pole reach half an LSB after tau ln(30)
+        for low, high in ((0.05, 0.35), (0.35, 0.05)):
+            with self.subTest(low=low):
+                t, amplitude = cycle_record(self.pole(10e-9, low, high))
+                settle, final, drift = bench.step_settling(t, amplitude, self.STEP, self.LSB)
+                self.assertAlmostEqual(settle, 10e-9 * math.log(30), delta=1 / bench.CARRIER_HZ)
+                self.assertAlmostEqual(final, high, delta=1e-9)
+                self.assertLess(abs(drift), 1e-4)
+
+    def test_slow_pole_needs_a_long_record(self):
+        # The design review's tau of 40 ns takes 136 ns to half an LSB; 250 ns after the step its last
+        # window still differs from the one 100 ns earlier, so the record is refused, not passed
+        with self.assertRaisesRegex(bench.BenchError, "before the step settles"):
+            bench.step_settling(*cycle_record(self.pole(40e-9)), self.STEP, self.LSB)
+        settle, _, _ = bench.step_settling(*cycle_record(self.pole(40e-9), stop=700e-9), self.STEP, self.LSB)
+        self.assertAlmostEqual(settle, 40e-9 * math.log(30), delta=1 / bench.CARRIER_HZ)
+
+    def test_ramp(self):
+        # 0.3 V at 10 mV/ns: within 10 mV of the end at 29 ns
+        ramp = lambda t: 0.05 + min(max(t - self.STEP, 0) * 1e7, 0.3)
+        settle, _, _ = bench.step_settling(*cycle_record(ramp), self.STEP, self.LSB)
+        self.assertAlmostEqual(settle, 29e-9, delta=1 / bench.CARRIER_HZ)
+
+    def test_late_excursion_counts(self):
+        # A dip of 0.8 LSB from 60 to 70 ns after the step, after the pole has settled
+        dip = lambda t: self.pole(5e-9)(t) - (0.8 * self.LSB if 160e-9 < t <= 170e-9 else 0)
+        settle, _, _ = bench.step_settling(*cycle_record(dip), self.STEP, self.LSB)
+        self.assertAlmostEqual(settle, 70e-9, delta=1 / bench.CARRIER_HZ)
+
+    def test_slow_drift_refused(self):
+        # A settled step that then creeps 0.3 LSB a 100 ns
+        creep = lambda t: self.pole(5e-9)(t) + (0.3 * self.LSB * (t - self.STEP) / 100e-9 if t > self.STEP else 0)
+        with self.assertRaisesRegex(bench.BenchError, "0.3 LSB"):
+            bench.step_settling(*cycle_record(creep), self.STEP, self.LSB)
+
+    def test_bad_input(self):
+        t, amplitude = cycle_record(self.pole(10e-9))
+        for arguments in ((t, amplitude, 300e-9, self.LSB), (t, amplitude, -1e-9, self.LSB), (t, amplitude, self.STEP, 0),
+                          (t[:-1], amplitude, self.STEP, self.LSB), (t[::-1], amplitude, self.STEP, self.LSB),
+                          (t, np.where(t > 200e-9, np.nan, amplitude), self.STEP, self.LSB)):
+            with self.assertRaises(bench.BenchError):
+                bench.step_settling(*arguments)
+
+    def test_window_mean(self):
+        t = np.arange(1, 11) * 1e-9
+        self.assertAlmostEqual(bench.window_mean(t, np.arange(10.0), 10e-9, 3e-9), 8.0)
+        with self.assertRaises(bench.BenchError):
+            bench.window_mean(t, np.arange(10.0), 30e-9, 3e-9)
+
+
+class CodeComparisonTest(unittest.TestCase):
+    def test_errors_and_worst_in_both_orders(self):
+        stage = 0.02 * np.arange(1, 17)
+        for first, second in ((3, 10), (10, 3)):
+            with self.subTest(first=first):
+                model = stage.copy()
+                model[first] *= 10 ** (0.3 / 20)
+                model[second] *= 10 ** (-0.4 / 20)
+                errors, worst, code = bench.code_errors_db(model, stage)
+                self.assertAlmostEqual(errors[first], 0.3, places=9)
+                self.assertAlmostEqual(errors[second], -0.4, places=9)
+                self.assertAlmostEqual(worst, 0.4, places=9)
+                self.assertEqual(code, second)
+        errors, worst, _ = bench.code_errors_db(2 * stage, stage)
+        self.assertAlmostEqual(worst, 20 * math.log10(2), places=9)
+
+    def test_bad_amplitudes(self):
+        stage = 0.02 * np.arange(1, 17)
+        for model in (stage[:15], np.where(np.arange(16) == 4, 0.0, stage), np.where(np.arange(16) == 4, np.nan, stage)):
+            with self.assertRaises(bench.BenchError):
+                bench.code_errors_db(model, stage)
+
+    def test_settled_check(self):
+        levels = [bench.Level(0.02 * code, 0.0, 0.02 * code, 0.5, 0.4) for code in range(16)]
+        bench.check_settled(levels, 0.02)
+        levels[9] = bench.Level(0.18, 0.0, 0.18 - 0.15 * 0.02, 0.5, 0.4)
+        with self.assertRaisesRegex(bench.BenchError, "code 9: .* 0.15 LSB"):
+            bench.check_settled(levels, 0.02)
+
+    def test_phase_difference(self):
+        for first, second, expected in ((10, 5, 5), (5, 10, -5), (175, -175, -10), (-175, 175, 10), (180, 0, 180), (0, 180, 180)):
+            self.assertAlmostEqual(bench.phase_difference(first, second), expected, places=12)
+
+
 class DeckTest(unittest.TestCase):
     ENVIRONMENT = {"header": "/run/header.spice", "netlist": "/run/cells.spice"}
 
+    def decks(self):
+        return {"bias": bench.bias_deck(self.ENVIRONMENT),
+                "chain": bench.chain_deck(self.ENVIRONMENT, ["0.650000", "0.700000"], 0.41),
+                "codes": bench.codes_deck(self.ENVIRONMENT, [0, 7, 15], 16),
+                "step": bench.step_deck(self.ENVIRONMENT)}
+
     def test_decks_fill_every_field_with_existing_includes(self):
-        decks = (bench.bias_deck(self.ENVIRONMENT),
-                 bench.chain_deck(self.ENVIRONMENT, ["0.650000", "0.700000"], 0.41))
-        for deck in decks:
-            self.assertNotIn("@", deck)
-            for line in deck.splitlines():
-                if line.startswith(".include") and "/run/" not in line:
-                    self.assertTrue(Path(line.split('"')[1]).is_file(), line)
-        self.assertIn("vbias=0.410000", decks[1])
-        self.assertIn("foreach vgate 0.650000 0.700000", decks[1])
+        for name, deck in self.decks().items():
+            with self.subTest(name):
+                self.assertTrue(deck.startswith(f"* model_{name}: "), deck.splitlines()[0])
+                self.assertNotIn("@", deck)
+                includes = [line.split('"')[1] for line in deck.splitlines() if line.startswith(".include")]
+                self.assertEqual(includes[:2], ["/run/header.spice", "/run/cells.spice"])
+                for include in includes[2:]:
+                    self.assertTrue(Path(include).is_file(), include)
+
+    def test_fields(self):
+        decks = self.decks()
+        self.assertIn("vbias=0.410000", decks["chain"])
+        self.assertIn("foreach vgate 0.650000 0.700000", decks["chain"])
+        self.assertIn("foreach code 0 7 15", decks["codes"])
+        self.assertIn("tran 10p 16n", decks["codes"])
+        self.assertIn(f"t_step={bench.CARRIER_STEP_NS:g}n", decks["step"])
+        self.assertIn(f"tran 10p {bench.CARRIER_END_NS:g}n", decks["step"])
+        self.assertIn(f"t_up={bench.STEP_UP_NS:g}n t_down={bench.STEP_DOWN_NS:g}n", decks["bias"])
+        self.assertIn(f"tran 0.25n {bench.STEP_END_NS:g}n", decks["bias"])
 
     def test_unfilled_field_fails(self):
         with self.assertRaises(bench.BenchError):
             bench.fill("x @ROOT@ @VB@", ROOT="/a")
+
+    def test_missing_deck_fails(self):
+        with self.assertRaisesRegex(bench.BenchError, "model_nokit.sp: cannot be read"):
+            bench.deck("nokit", self.ENVIRONMENT)
+
+
+class CommandTest(unittest.TestCase):
+    def test_outside_signoff_fails(self):
+        saved = {name: os.environ.pop(name) for name in list(os.environ) if name.startswith("SIGNOFF_")}
+        try:
+            for bench_name in ("model", "codes"):
+                with contextlib.redirect_stderr(io.StringIO()) as said:
+                    self.assertEqual(bench.main([bench_name]), 1)
+                self.assertIn("SIGNOFF_CORNER", said.getvalue())
+        finally:
+            os.environ.update(saved)
+
+    def test_unknown_bench_fails(self):
+        with contextlib.redirect_stderr(io.StringIO()), self.assertRaises(SystemExit) as stop:
+            bench.main(["nokit"])
+        self.assertNotEqual(stop.exception.code, 0)
 
 
 if __name__ == "__main__":
