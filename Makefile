@@ -152,6 +152,14 @@ datasheet:
 	@test -n "$(COMMIT)" || { echo "datasheet: give COMMIT, the commit of the run in $(RUN)" >&2; exit 1; }
 	$(PYTHON) tools/datasheet.py $(RUN) --commit $(COMMIT)
 
+# env_if's default phase-word table from a codes run at tt, into rtl/env_if.sv and
+# benches/phase_words.inc; COMMIT is the commit that the run was made on
+.PHONY: phase_table
+CODES_RUN ?= build/signoff/polar_pa.sim.codes
+phase_table:
+	@test -n "$(COMMIT)" || { echo "phase_table: give COMMIT, the commit of the run in $(CODES_RUN)" >&2; exit 1; }
+	$(PYTHON) tools/phase_table.py $(CODES_RUN) --commit $(COMMIT)
+
 # env_if: its logic bench in Icarus, the stock OpenROAD flow, and its gates as a SPICE subcircuit
 .PHONY: logic flow env_if env_if_spice
 ENV_IF_PORTS := vdd vss clk rst_n tx_en code0 code1 code2 code3 d0 d1 d2 d3
