@@ -15,8 +15,12 @@
 + code==11 ? pd_word_11 : code==12 ? pd_word_12 : code==13 ? pd_word_13 : code==14 ? pd_word_14 :
 + pd_word_15)'
 
+* The carrier starts at a rising zero crossing and is delayed so that it leads by pd_deg. Started
+* mid-swing, it kicked the preamplifier's self-bias, and code 0 read 5.5 deg off after 16 ns.
+.param pd_delay='(pd_deg > 0 ? 360 - pd_deg : 0 - pd_deg)/(360*fc)'
+
 vdd vdd 0 {vdd}
-vrf src 0 dc 0 sin(0 {vrf} {fc} 0 0 {pd_deg})
+vrf src 0 dc 0 sin(0 {vrf} {fc} {pd_delay} 0 0)
 rsrc src rfin 50
 iib 0 ibs {ib}
 rib ibs ibias 50
