@@ -88,33 +88,61 @@ class Efficiency(unittest.TestCase):
 
 
 class CodeSweep(Folder):
-    def write_codes(self, supply=True):
+    def write_codes(self, supply=True, words=True):
+        # The stage's own phase falls 1 deg a code below code 15, and the carrier leads by 0.75 deg a code
         t = carrier_time(20)
         for code in range(16):
             amplitude = 0.02 * (code + 1)
-            phase = math.radians(-112.0 + code)
-            write_table(self.folder / f"code_{code}.txt", ["time", "v(rfout)"], t,
-                        amplitude * np.cos(2 * np.pi * FREQ * t + phase))
+            applied = 0.75 * (15 - code) if words else 0.0
+            phase = math.radians(-112.0 + code + applied)
+            write_table(self.folder / f"code_{code}.txt", ["time", "v(rfout)", "v(pd)"], t,
+                        amplitude * np.cos(2 * np.pi * FREQ * t + phase), np.full(t.size, applied))
             if supply:
                 write_table(self.folder / f"supply_{code}.txt", ["time", "i(vdd)"], t, np.full(t.size, -1e-3))
 
     def test_amplitude_phase_and_efficiency(self):
         self.write_codes()
-        amplitude, phase, efficiency = datasheet.code_sweep(self.folder, 1.2)
+        amplitude, phase, applied, efficiency = datasheet.code_sweep(self.folder, 1.2)
         np.testing.assert_allclose(amplitude, 20.0 * np.arange(1, 17), rtol=1e-3)
 
-        # Code 0 lags code 15 by 15 deg
-        relative = datasheet.relative_phase(phase)
-        self.assertAlmostEqual(relative[0], -15.0, places=2)
-        self.assertAlmostEqual(relative[15], 0.0, places=9)
+        # At rfout code 0 lags code 15 by 15 - 11.25 deg; the stage's own AM-PM is the full 15 deg
+        self.assertAlmostEqual(datasheet.relative_phase(phase)[0], -3.75, places=2)
+        self.assertAlmostEqual(datasheet.relative_phase(phase - applied)[0], -15.0, places=2)
+        self.assertAlmostEqual(applied[0], 11.25)
+        self.assertAlmostEqual(datasheet.relative_phase(phase)[15], 0.0, places=9)
 
         # Code 15: 0.32 V peak gives 1.024 mW against 1.2 mW
         self.assertAlmostEqual(efficiency[15], 100 * 0.32 ** 2 / 100 / 1.2e-3, delta=0.05)
 
     def test_without_supply_records(self):
         self.write_codes(supply=False)
-        _, _, efficiency = datasheet.code_sweep(self.folder, 1.2)
+        _, _, _, efficiency = datasheet.code_sweep(self.folder, 1.2)
         self.assertIsNone(efficiency)
+
+    def test_record_without_applied_phase_fails(self):
+        self.write_codes()
+        t = carrier_time(20)
+        write_table(self.folder / "code_3.txt", ["time", "v(rfout)"], t, np.cos(2 * np.pi * FREQ * t))
+        with self.assertRaisesRegex(DatasheetError, "code_3.txt: expected 3 columns"):
+            datasheet.code_sweep(self.folder, 1.2)
+
+    def test_moving_applied_phase_fails(self):
+        self.write_codes()
+        t = carrier_time(20)
+        write_table(self.folder / "code_5.txt", ["time", "v(rfout)", "v(pd)"], t, np.cos(2 * np.pi * FREQ * t),
+                    np.linspace(0, 1, t.size))
+        with self.assertRaisesRegex(DatasheetError, "code_5.txt: the applied carrier phase moves"):
+            datasheet.code_sweep(self.folder, 1.2)
+
+    def test_spread_without_predistortion(self):
+        self.write_codes()
+        (self.folder / "spec" / "codes").mkdir(parents=True)
+        shutil.copytree(self.folder, self.folder / "spec" / "codes" / "tt",
+                        ignore=shutil.ignore_patterns("spec"))
+        corners = {"tt": {"vdd": 1.2}, "ss_hot": {"vdd": 1.08}}
+        found = datasheet.ampm_nopd_all(self.folder, corners)
+        self.assertEqual(list(found), ["tt"])
+        self.assertAlmostEqual(found["tt"], 15.0, places=2)
 
     def test_one_supply_record_missing_fails(self):
         self.write_codes()
@@ -281,6 +309,73 @@ class Results(Folder):
                                              "--doc", str(doc)])
         self.assertEqual(status, 1)
         self.assertIn("no such run folder", err)
+
+
+class CornerTables(Folder):
+    def make_run(self):
+        spec = self.folder / "spec"
+        spec.mkdir()
+        shutil.copy(CASES / "datasheet_values.csv", spec / "values.csv")
+        for corner, (h2, low, high) in {"tt": (-18.8, 0.9, 1.2), "ss_hot": (-14.2, 0.8, 1.3)}.items():
+            folder = spec / "pout" / corner
+            folder.mkdir(parents=True)
+            figures = {"h2_dbc": h2, "vdb_max_v": high + 0.5}
+            for _, prefix in datasheet.STRESS_DEVICES:
+                figures.update({f"vgs{prefix}_max_v": low, f"vgd{prefix}_max_v": high,
+                                f"vds{prefix}_max_v": 1.0})
+            (folder / "post.log").write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
+        return datasheet.load_config(CONFIG, ROOT)
+
+    def test_figures_rows_and_corners_not_run(self):
+        config = self.make_run()
+        columns = [("H2", ("figure", "pout", "h2_dbc")), ("pout", ("row", "pout"))]
+        lines = datasheet.corner_values(self.folder, config, columns)
+        self.assertEqual(lines[0], "| corner | H2 | pout |")
+        self.assertEqual(lines[2], "| tt | -18.8 | 1.10 |")
+        self.assertEqual(lines[3], "| ss_hot | -14.2 | -0.749 |")
+        self.assertEqual(lines[4], "| ff_cold | not measured | 2.40 |")
+
+    def test_figure_missing_from_a_run_fails(self):
+        config = self.make_run()
+        with self.assertRaisesRegex(DatasheetError, "printed no h3_dbc"):
+            datasheet.corner_values(self.folder, config, [("H3", ("figure", "pout", "h3_dbc"))])
+
+    def test_unknown_row_fails(self):
+        config = self.make_run()
+        with self.assertRaisesRegex(DatasheetError, "row ampm_pd is not in the configuration"):
+            datasheet.corner_values(self.folder, config, [("pd", ("row", "ampm_pd"))])
+
+    def test_records_column(self):
+        config = self.make_run()
+        lines = datasheet.corner_values(self.folder, config, [("own", ("records", "own"))],
+                                        {"own": {"tt": 17.23}})
+        self.assertEqual(lines[2:], ["| tt | 17.2 |", "| ss_hot | not measured |", "| ff_cold | not measured |"])
+
+    def test_stress_peaks_in_both_orders(self):
+        config = self.make_run()
+        lines = datasheet.stress_lines(self.folder, config)
+        self.assertEqual(lines[2], "| preamplifier NMOS | 0.900 V (tt) | 1.300 V (ss_hot) | 1.000 V (tt) |")
+        self.assertEqual(lines[-1], "V_DB of M_O2 peaks at 1.800 V at ss_hot on ideal rails.")
+        # the same with the corners' figures swapped
+        spec = self.folder / "spec" / "pout"
+        (spec / "tt" / "post.log").rename(spec / "swap.log")
+        (spec / "ss_hot" / "post.log").rename(spec / "tt" / "post.log")
+        (spec / "swap.log").rename(spec / "ss_hot" / "post.log")
+        lines = datasheet.stress_lines(self.folder, config)
+        self.assertEqual(lines[2], "| preamplifier NMOS | 0.900 V (ss_hot) | 1.300 V (tt) | 1.000 V (tt) |")
+
+    def test_stress_figure_missing_fails(self):
+        config = self.make_run()
+        log = self.folder / "spec" / "pout" / "tt" / "post.log"
+        log.write_text(log.read_text().replace("vgd1_max_v", "other"))
+        with self.assertRaisesRegex(DatasheetError, "printed no vgd1_max_v"):
+            datasheet.stress_lines(self.folder, config)
+
+
+class ProjectPath(unittest.TestCase):
+    def test_machine_path_dropped(self):
+        self.assertEqual(datasheet.project_path("/tmp/ci4/build/signoff/polar_pa"), "build/signoff/polar_pa")
+        self.assertEqual(datasheet.project_path("/a/build/x/build/signoff/polar_pa"), "build/signoff/polar_pa")
 
 
 class Markers(unittest.TestCase):

@@ -26,7 +26,36 @@ TYPICAL = "tt"
 VIEW_OF_BENCH = {"model": "model", "logic": "RTL", "flow": "flow"}
 PLOTS = {"codes": "datasheet_codes.png", "ampm": "datasheet_ampm.png",
          "walk": "datasheet_walk.png", "margin": "datasheet_margin.png"}
-BLOCKS = ("results", "plots", "model")
+BLOCKS = ("results", "predistortion", "harmonics", "stress", "package", "plots", "model")
+
+# Per-corner tables: (column, source), a source being ("row", NAME) from values.csv,
+# ("figure", BENCH, NAME) from what that bench printed at the corner, or ("records", NAME), a figure
+# that the datasheet takes from the records itself
+PREDISTORTION_COLUMNS = [
+    ("AM-PM, codes 0 to 15, no predistortion (deg)", ("records", "ampm_nopd_all")),
+    ("ampm, codes 4 to 15, no predistortion (deg)", ("row", "ampm")),
+    ("ampm_pd, codes 0 to 15, default words (deg)", ("row", "ampm_pd")),
+    ("walk, largest phase error after a large step (deg)", ("figure", "walk", "phase_err_max_deg")),
+    ("model EVM, default words (%)", ("row", "model_evm")),
+    ("model EVM, no predistortion (%)", ("figure", "model", "evm_nopd_pct")),
+    ("model against transistors, worst code (dB)", ("row", "model_codes")),
+    ("model against transistors, 0-to-15 settling (ns)", ("row", "model_step")),
+]
+HARMONIC_COLUMNS = [
+    ("H2, ideal rails (dBc)", ("figure", "pout", "h2_dbc")),
+    ("H3, ideal rails (dBc)", ("figure", "pout", "h3_dbc")),
+    ("H2, package rails (dBc)", ("figure", "pout_package", "h2_dbc")),
+    ("H3, package rails (dBc)", ("figure", "pout_package", "h3_dbc")),
+]
+PACKAGE_COLUMNS = [
+    ("pout, ideal rails (dBm)", ("figure", "pout", "pout_dbm")),
+    ("pout_package (dBm)", ("figure", "pout_package", "pout_dbm")),
+    ("die rail ripple (mV peak to peak)", ("figure", "pout_package", "rail_ripple_mv")),
+    ("stress_package (V)", ("figure", "pout_package", "stress_max_v")),
+]
+# Device stress: (device, figure prefix) with V_GS, V_GD and V_DS peaks printed as PREFIX_max_v
+STRESS_DEVICES = [("preamplifier NMOS", "pn"), ("preamplifier PMOS", "pp"), ("M_O1", "1"), ("M_O2", "2")]
+STRESS_BENCHES = (("pout", ""), ("pout_package", ", package"))
 
 
 class DatasheetError(Exception):
@@ -278,6 +307,102 @@ def markdown_table(header, rows):
     return lines
 
 
+# Per-corner tables
+
+def corner_values(run, config, columns, records=None):
+    """A table with a line per corner and a column per source; a source whose bench did not run at a corner
+    is 'not measured' there, and one whose bench ran but printed no such figure fails."""
+    corners, rows, _ = config
+    spec = Path(run) / "spec"
+    values = read_values(spec / "values.csv", corners)
+    known = {row["name"]: row for row in rows}
+    records = records or {}
+    table = []
+    for corner in corners:
+        line = [corner]
+        for label, source in columns:
+            if source[0] == "records":
+                if source[1] not in records:
+                    raise DatasheetError(f"column '{label}': no figure {source[1]} was taken from the records")
+                found = records[source[1]].get(corner)
+                line.append("not measured" if found is None else significant(found))
+                continue
+            if source[0] == "row":
+                if source[1] not in known:
+                    raise DatasheetError(f"column '{label}': row {source[1]} is not in the configuration")
+                found = [value for where, value, _ in values.get(source[1], []) if where == corner]
+                line.append(significant(found[0]) if found else "not measured")
+                continue
+            _, bench, name = source
+            folder = spec / bench / corner
+            if not folder.is_dir():
+                line.append("not measured")
+                continue
+            figures = printed_figures(folder)
+            if name not in figures:
+                raise DatasheetError(f"{folder}: bench {bench} printed no {name}")
+            line.append(significant(figures[name]))
+        table.append(line)
+    return markdown_table(["corner"] + [label for label, _ in columns], table)
+
+
+def ampm_nopd_all(run, corners):
+    """The stage's own AM-PM spread over every code, from each corner's codes records."""
+    spec = Path(run) / "spec" / "codes"
+    found = {}
+    for corner in corners:
+        folder = spec / corner
+        if folder.is_dir():
+            _, phase, applied, _ = code_sweep(folder, corners[corner]["vdd"])
+            found[corner] = float(np.ptp(relative_phase(phase - applied)))
+    return found
+
+
+def predistortion_lines(run, config):
+    return corner_values(run, config, PREDISTORTION_COLUMNS, {"ampm_nopd_all": ampm_nopd_all(run, config[0])})
+
+
+def stress_lines(run, config):
+    """Highest V_GS, V_GD and V_DS of each carrier-path device over the corners, ideal and package rails."""
+    corners = config[0]
+    spec = Path(run) / "spec"
+    peaks = {}
+    for bench, note in STRESS_BENCHES:
+        for corner in corners:
+            folder = spec / bench / corner
+            if not folder.is_dir():
+                continue
+            figures = printed_figures(folder)
+            for _, prefix in STRESS_DEVICES:
+                for pair in ("gs", "gd", "ds"):
+                    name = f"v{pair}{prefix}_max_v"
+                    if name not in figures:
+                        raise DatasheetError(f"{folder}: bench {bench} printed no {name}")
+                    key = (prefix, pair)
+                    if key not in peaks or figures[name] > peaks[key][0]:
+                        peaks[key] = (figures[name], corner + note)
+            if "vdb_max_v" in figures:
+                key = ("vdb", bench)
+                if key not in peaks or figures["vdb_max_v"] > peaks[key][0]:
+                    peaks[key] = (figures["vdb_max_v"], corner)
+    if not peaks:
+        raise DatasheetError(f"{spec}: no pout or pout_package run folder")
+    rows = []
+    for device, prefix in STRESS_DEVICES:
+        cells = [device]
+        for pair in ("gs", "gd", "ds"):
+            value, where = peaks.get((prefix, pair), (None, None))
+            cells.append("not measured" if value is None else f"{value:.3f} V ({where})")
+        rows.append(cells)
+    lines = markdown_table(["device", "V_GS", "V_GD", "V_DS"], rows)
+    vdb = [f"{peaks[('vdb', bench)][0]:.3f} V at {peaks[('vdb', bench)][1]} on {label}"
+           for bench, label in (("pout", "ideal rails"), ("pout_package", "package rails"))
+           if ("vdb", bench) in peaks]
+    if vdb:
+        lines += ["", "V_DB of M_O2 peaks at " + " and ".join(vdb) + "."]
+    return lines
+
+
 # Measurements on the run's records
 
 def _load(path, count, repeated_times=False):
@@ -313,15 +438,19 @@ def relative_phase(phases, reference=REFERENCE_CODE):
 
 
 def code_sweep(folder, vdd):
-    """Amplitude (mV), phase (deg) and efficiency (%, None without supply records) of codes 0..15."""
+    """Amplitude (mV), phase at rfout (deg), the phase that the carrier was given (deg) and efficiency
+    (%, None without supply records) of codes 0..15."""
     folder = Path(folder)
-    amplitudes, phases, efficiencies = [], [], []
+    amplitudes, phases, applied, efficiencies = [], [], [], []
     for code in range(CODES):
         path = folder / f"code_{code}.txt"
-        t, v = _load(path, 2)
+        t, v, offset = _load(path, 3)
+        if np.ptp(offset) > 1e-6:
+            raise DatasheetError(f"{path}: the applied carrier phase moves within the record")
         amplitude, phase = _measure(path, polar_meas.fundamental, t, v, FREQ, CYCLES)
         amplitudes.append(amplitude * 1e3)
         phases.append(phase)
+        applied.append(float(offset[0]))
 
         supply = folder / f"supply_{code}.txt"
         if supply.exists():
@@ -333,7 +462,8 @@ def code_sweep(folder, vdd):
             raise DatasheetError(f"{supply}: no such file, though earlier codes have one")
     if efficiencies and len(efficiencies) != CODES:
         raise DatasheetError(f"{folder}: supply_0.txt is missing while later codes have supply records")
-    return np.array(amplitudes), np.array(phases), np.array(efficiencies) if efficiencies else None
+    return (np.array(amplitudes), np.array(phases), np.array(applied),
+            np.array(efficiencies) if efficiencies else None)
 
 
 def walk_envelope(path):
@@ -422,11 +552,11 @@ def _save(pyplot, figure, path):
 def plot_codes(path, sweeps):
     """Amplitude against code, and efficiency beside it for the corners whose records have it."""
     pyplot = _pyplot()
-    with_efficiency = [corner for corner, sweep in sweeps.items() if sweep[2] is not None]
+    with_efficiency = [corner for corner, sweep in sweeps.items() if sweep[3] is not None]
     figure, axes = pyplot.subplots(1, 2 if with_efficiency else 1, figsize=(7.2 if with_efficiency else 4.8, 3.0))
     axes = np.atleast_1d(axes)
     codes = np.arange(CODES)
-    for index, (corner, (amplitude, _, efficiency)) in enumerate(sweeps.items()):
+    for index, (corner, (amplitude, _, _, efficiency)) in enumerate(sweeps.items()):
         color = f"C{index}"
         axes[0].plot(codes, amplitude, marker="o", markersize=2.5, color=color, label=corner)
         if efficiency is not None:
@@ -442,13 +572,22 @@ def plot_codes(path, sweeps):
 
 
 def plot_ampm(path, sweeps):
+    """The stage's own AM-PM and the residual with the default words, on one scale."""
     pyplot = _pyplot()
-    figure, axis = pyplot.subplots(figsize=(4.8, 3.0))
-    for corner, (_, phase, _) in sweeps.items():
-        axis.plot(np.arange(CODES), relative_phase(phase), marker="o", markersize=2.5, label=corner)
-    axis.set(xlabel="code", ylabel=f"output phase from code {REFERENCE_CODE} (deg)")
-    axis.set_xticks(range(0, CODES, 3))
-    axis.legend(fontsize=8)
+    figure, axes = pyplot.subplots(1, 2, figsize=(7.2, 3.0), sharey=True)
+    for index, (corner, (_, phase, applied, _)) in enumerate(sweeps.items()):
+        color = f"C{index}"
+        axes[0].plot(np.arange(CODES), relative_phase(phase - applied), marker="o", markersize=2.5,
+                     color=color, label=corner)
+        axes[1].plot(np.arange(CODES), relative_phase(phase), marker="o", markersize=2.5, color=color,
+                     label=corner)
+    axes[0].set(xlabel="code", ylabel=f"output phase from code {REFERENCE_CODE} (deg)",
+                title="without predistortion")
+    axes[1].set(xlabel="code", title="with the default phase words")
+    for axis in axes:
+        axis.set_xticks(range(0, CODES, 3))
+        axis.title.set_fontsize(9)
+    axes[0].legend(fontsize=8)
     _save(pyplot, figure, path)
 
 
@@ -513,9 +652,12 @@ def plot_lines(run, config, out, source):
               f"{caption}. Codes bench, {view}, from {source}.{corner_note(found)}", ""]
 
     plot_ampm(out / PLOTS["ampm"], sweeps)
-    lines += [f"![AM-PM]({PLOTS['ampm']})", "",
-              f"Output phase of each code less that of code {REFERENCE_CODE}, same records. The ampm row "
-              f"takes the spread over codes 4 to 15. Codes bench, {view}, from {source}.{corner_note(found)}", ""]
+    lines += [f"![AM-PM before and after predistortion]({PLOTS['ampm']})", "",
+              f"Output phase of each code less that of code {REFERENCE_CODE}, same records. On the left the "
+              f"stage's own AM-PM (the phase at rfout less the phase word that the carrier was given), whose "
+              f"spread over codes 4 to 15 is the ampm row. On the right the phase at rfout with every code's "
+              f"default word applied to the carrier, whose spread over all sixteen codes is the ampm_pd row. "
+              f"Codes bench, {view}, from {source}.{corner_note(found)}", ""]
 
     found = folders("walk")
     walks = OrderedDict((corner, walk_envelope(folder / "walk.txt")) for corner, folder in found.items())
@@ -553,6 +695,14 @@ def replace_block(text, name, lines, path):
     return head + begin + "\n" + "\n".join(lines) + "\n" + end + tail
 
 
+def project_path(run):
+    """The run folder as the project names it, without the machine's own path to the checkout."""
+    parts = Path(run).resolve().parts
+    if "build" not in parts:
+        return str(run)
+    return str(Path(*parts[len(parts) - 1 - parts[::-1].index("build"):]))
+
+
 def run_name(run, commit, config):
     """The command that made the run: a whole run leaves report.json, signoff sim does not."""
     if (Path(run) / "report.json").exists():
@@ -586,15 +736,21 @@ def main(argv=None):
 
         config = load_config(args.config)
         name = run_name(args.run, args.commit, args.config)
-        stamp = (f"Generated by `make datasheet RUN={args.run} COMMIT={args.commit}` (tools/datasheet.py) "
-                 f"from the run of {name}, in {args.run}.")
+        stamp = (f"Generated by `make datasheet RUN=... COMMIT={args.commit}` (tools/datasheet.py) "
+                 f"from the run of {name}, in {project_path(args.run)} of that checkout.")
         results = [stamp, ""] + markdown_table(["row", "limit", "tt", "worst", "at", "view"],
                                               results_rows(args.run, config))
         model = [stamp, ""] + model_lines(args.run, config[0])
+        predistortion = [stamp, ""] + predistortion_lines(args.run, config)
+        harmonics = [stamp, ""] + corner_values(args.run, config, HARMONIC_COLUMNS)
+        stress = [stamp, ""] + stress_lines(args.run, config)
+        package = [stamp, ""] + corner_values(args.run, config, PACKAGE_COLUMNS)
         plots = [stamp, ""] + plot_lines(args.run, config, args.plots, name)
 
-        for block, lines in zip(BLOCKS, (results, plots, model)):
-            text = replace_block(text, block, lines, doc)
+        blocks = {"results": results, "predistortion": predistortion, "harmonics": harmonics,
+                  "stress": stress, "package": package, "plots": plots, "model": model}
+        for block in BLOCKS:
+            text = replace_block(text, block, blocks[block], doc)
         doc.write_text(text, encoding="utf-8")
     except DatasheetError as error:
         print(f"datasheet.py: error: {error}", file=sys.stderr)
