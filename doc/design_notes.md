@@ -364,3 +364,18 @@ When the coil and the pad estimate moved into their own files, the model bench's
 includes under the project root, but only the bias deck had the root filled in, and the bench
 stopped with an unfilled template field. Both decks are now built by one function each, and a test
 builds them and checks that every include names a file.
+
+## A carrier started mid-swing kicked the preamplifier's bias
+
+The first codes run with the default phase words on the carrier (`signoff sim signoff/polar_pa.toml
+codes --corner tt` on commit c670de6, extracted) gave 5.5 deg of residual AM-PM where the words
+should have left about 0.2 deg, and the stage's own AM-PM, the phase at rfout less the word, came out
+3.3 deg instead of 5.3 deg. The words had been applied with the sine source's phase argument, so a
+carrier with a lead of 17.25 deg started at 0.4 V sin(17.25 deg) = 0.12 V instead of at zero. That
+step reaches the preamplifier's self-biased input, and its bias then relaxes with a time constant of
+about 20 ns. A 60 ns run of code 0 showed the phase 5.5 deg off the steady value after 16 ns and still
+0.6 deg off after 60 ns, while the same code with no lead, or with a lead of 180 deg, started from a
+zero crossing and agreed within 0.02 deg over the whole record. The codes bench now starts every
+carrier at a rising zero crossing, delayed so that it leads by the word, and the words then add to
+the phase at rfout within 0.015 deg. On commit 756d7a1 the residual at tt is 0.20 deg and the stage's
+own AM-PM over codes 4 to 15 is 5.26 deg, as before the words were applied.
