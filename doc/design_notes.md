@@ -374,8 +374,8 @@ should have left about 0.2 deg, and the stage's own AM-PM, the phase at rfout le
 carrier with a lead of 17.25 deg started at 0.4 V sin(17.25 deg) = 0.12 V instead of at zero. That
 step reaches the preamplifier's self-biased input, and its bias then relaxes with a time constant of
 about 20 ns. A 60 ns run of code 0 showed the phase 5.5 deg off the steady value after 16 ns and still
-0.6 deg off after 60 ns, while the same code with no lead, or with a lead of 180 deg, started from a
-zero crossing and agreed within 0.02 deg over the whole record. The codes bench now starts every
+0.6 deg off after 60 ns, while the same code with a lead of 180 deg, which also starts from a zero
+crossing, stayed within 0.1 deg of the run without a lead over the whole record. The codes bench now starts every
 carrier at a rising zero crossing, delayed so that it leads by the word, and the words then add to
 the phase at rfout within 0.015 deg. On commit 756d7a1 the residual at tt is 0.20 deg and the stage's
 own AM-PM over codes 4 to 15 is 5.26 deg, as before the words were applied.
