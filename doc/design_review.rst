@@ -345,3 +345,149 @@ they stand in signoff/pending until it lands.
      - risk
      - Next work: H2 and H3 printed at rfout and the match shaped to shunt them.
      - Not covered yet (signoff/pending).
+
+Findings of the review of the drawn carrier path
+------------------------------------------------
+
+This review read the stage of 8c6c75a, with every listed cell drawn and extracted, by a clean-clone
+CI run and single-bench reruns at one corner. Every locked row was met in the signed-off view. The
+findings show that this view is the optimistic one of two that the kit allows, that the records stop
+before the bias settles, and that the open stress item has a fix within the specification. F3 also
+corrects E9: the 21.5 mV of vb at ff_hot is a transient of the 20 ns record, and the settled shift is
+under 0.1 mV. Apart from F11 and F12, the repairs belong to the work on the drawn stage and the
+assembled core, and no test covers them yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - V_DB of M_O2 was called device-limited, but the kit has an isolated p-well; with M_O2's body
+       on s2 V_DB fell to 1.44 V at ff_cold for 0.05 dB at ss_hot.
+     - blocks
+     - Next work: M_O2 in an isolated p-well, its junctions in a subcircuit beside the netlist.
+     - Not covered yet (the vdb goal in signoff/pending).
+   * - F2
+     - The kit's card gives a merged multi-finger device one finger's outer fringe; Magic's split
+       netlist gives 0.96 dB less pout at ss_hot, more than the margin, and pa_cascode's leaf row
+       judges the split netlist while the stage runs the merged one.
+     - blocks
+     - Next work: one netlist for leaf and stage, and -2 dBm held in both device forms.
+     - Not covered yet.
+   * - F3
+     - The stage records stop 16 to 20 ns after the carrier starts while vb relaxes over about
+       40 ns; pout at ff_hot reads 0.22 dB high.
+     - bench, risk
+     - Next work: records that settle, checked on two windows 100 ns apart.
+     - Not covered yet.
+   * - F4
+     - Magic's wiring resistors carry no temperature coefficient, so every corner sees 27 C wiring.
+     - risk
+     - Next work: each layer's coefficient, and the kit's worst-case values at the slow corners.
+     - Not covered yet.
+   * - F5
+     - No ESD device at any pin.
+     - risk
+     - Next work: the kit's ESD pair on rfout in the pad model, with a clamp across the rails.
+     - Not covered yet.
+   * - F6
+     - The drawn core is a sum of leaf boxes, some pins cannot be reached, and there is no top cell.
+     - risk
+     - Next work: the assembled core with its own configuration.
+     - Not covered yet.
+   * - F7
+     - Magic gives poly no resistance, so M_O1's gate strap and poly are missing beside its feed.
+     - doc
+     - Next work: the strap's resistance added, or doc/extraction.md corrected for gates.
+     - Not covered yet.
+   * - F8
+     - The wiring between the leaves is absent except on lx, vg and x.
+     - risk
+     - Next work: carried by the assembled core's extraction.
+     - Not covered yet.
+   * - F9
+     - polar_meas.py startup takes the LSB's magnitude, so a falling operating point passes.
+     - bench
+     - Next work: fail unless vg's operating point rises with the code.
+     - Not covered yet.
+   * - F10
+     - The pa_cascode leaf bench loads the pair with another coil and no pad.
+     - bench
+     - Next work: the leaf bench includes the coil model and the pad.
+     - Not covered yet.
+   * - F11
+     - Documents quote figures that the run behind them does not give, and the datasheet names a
+       machine path as its run folder.
+     - doc
+     - The datasheet's generated parts name the run folder as the project names it, its pin table
+       says which benches drive d0..d3 with edges, and its stress and package tables are
+       generated from the run. The other documents' figures belong to the next work.
+     - tools/datasheet.py and its tests; partly covered.
+   * - F12
+     - signoff/pending had no line for the phase predistortion of the low codes.
+     - doc
+     - The predistortion is built (env_if's phase table, the codes bench's words, the walk's phase
+       source and the model's stream through env_if).
+     - CI: the project row ``ampm_pd`` and its goal, the logic bench.
+   * - F13
+     - I_B is an ideal current source with 50 ohm in series.
+     - minor
+     - Next work: a source with a finite output resistance.
+     - Not covered yet.
+
+Findings of the review of the plan's next steps
+-----------------------------------------------
+
+The plan's parts after the predistortion (M_O2 in an isolated p-well, the conservative view of
+output power, settled records, the assembled core and power-down) were read against the
+specification before any of them was built. Each fix goes into the work that builds the part, and
+no test covers them yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - A stage that just meets a -1 dBm signed-off target at ss_hot gives -2.08 dBm in the
+       conservative view, and a switch in the preamplifier's supply costs about 6 mV of M_O1's
+       drive per ohm.
+     - blocks
+     - The goal set in the conservative view; no switch in the preamplifier's carrier path.
+     - Not covered yet.
+   * - G2
+     - The well's junctions inside ip/polar_pa.spice would break an assembled core's LVS.
+     - blocks
+     - The junctions in a subcircuit of their own beside the netlist.
+     - Not covered yet.
+   * - G3
+     - With M_O2's body on s2 and M1's on vss, M1's threshold sits 20 to 45 mV above M_O2's.
+     - blocks
+     - fb_pair in an isolated p-well too, or the tracking shown held.
+     - Not covered yet.
+   * - G4
+     - A short low pulse on pa_on between envelope edges pulls vg and vb down while ready stays
+       high, and the wake at code 0 takes 0.35 to 1.7 us.
+     - blocks
+     - pa_on low clears the counter and ready at once; the keep-alive sized for the wake.
+     - Not covered yet.
+   * - G5
+     - A wake after every reset in the walk would add at least 2.5 us of carrier-on transient a
+       corner.
+     - budget
+     - The wake judged on its own short bench.
+     - Not covered yet.
+   * - G6
+     - The well's junction on s2 is charged every cycle and puts a pole near 4.5 GHz at code 1.
+     - risk
+     - The loss budgeted, and the well fed through a high-value resistor.
+     - Not covered yet.
