@@ -217,6 +217,36 @@ def fundamental(t, v, freq, cycles, before=0):
     return abs(phasor), phase
 
 
+def harmonics(t, v, freq, cycles, count, least_points=10):
+    """Amplitudes of harmonics 2 to `count` against the fundamental (dBc), over the window that
+    fundamental uses."""
+    t, v = _waveform(t, v)
+    freq = _positive("freq", freq)
+    cycles = _whole("cycles", cycles, 1)
+    count = _whole("harmonics", count, 2)
+
+    start, end = _window(t, freq, cycles)
+    # Interpolating between the record's own points loses a harmonic that they do not resolve
+    density = np.count_nonzero((t >= start) & (t <= end)) / (cycles * count)
+    if density < least_points:
+        raise MeasureError(f"the record has {density:.1f} points a period of harmonic {count}, fewer than "
+                           f"the {least_points} needed")
+
+    amplitudes = []
+    for order in range(1, count + 1):
+        points = _points_per_period(t, order * freq, start, end)
+        phasor = _phasors(t, v, order * freq, np.array([start]), order * cycles, points)[0]
+        amplitudes.append(abs(phasor))
+    if not amplitudes[0] > 0:
+        raise MeasureError(f"no signal at {freq:g} Hz to hold the harmonics against")
+    levels = []
+    for order, amplitude in enumerate(amplitudes[1:], 2):
+        if not amplitude > 0:
+            raise MeasureError(f"harmonic {order} is exactly zero, which has no level in dBc")
+        levels.append(20 * math.log10(amplitude / amplitudes[0]))
+    return levels
+
+
 def mean_over(t, v, freq, cycles):
     """Mean of a waveform over the last whole carrier periods, the window that fundamental uses."""
     t, v = _waveform(t, v)
@@ -509,6 +539,9 @@ def run_pout(args):
         figures += [("ptot_mw", supply * 1e3), ("eff_pct", 100 * power / supply)]
     if args.drain:
         figures += drain_figures(args.drain, args.freq, args.cycles)
+    if args.harmonics:
+        levels = _in_file(args.file, harmonics, t, v, args.freq, args.cycles, args.harmonics)
+        figures += [(f"h{order}_dbc", level) for order, level in enumerate(levels, 2)]
     return figures
 
 
@@ -796,6 +829,10 @@ def build_parser():
                       help="time, drain voltage and drain current of the output device; prints pulse_ma, "
                            "drain_dc_ma, drain_mw (carrier power the device delivers) and conduction_deg "
                            "(the part of the period with the current above 5% of its peak)")
+    pout.add_argument("--harmonics", type=_whole_number(2, "must be a harmonic of 2 or more"), metavar="N",
+                      help="prints h2_dbc to hN_dbc, each harmonic's amplitude in the load voltage over the "
+                           "same CYCLES periods, in dB against the fundamental; the record must hold 10 "
+                           "points a period of harmonic N")
     pout.set_defaults(run=run_pout)
 
     startup = commands.add_parser("startup", help="start-up of DC signals against their operating points",
