@@ -364,3 +364,45 @@ When the coil and the pad estimate moved into their own files, the model bench's
 includes under the project root, but only the bias deck had the root filled in, and the bench
 stopped with an unfilled template field. Both decks are now built by one function each, and a test
 builds them and checks that every include names a file.
+
+## Harmonics at rfout and a capacitive tap
+
+The match is high-pass (the coil shunts the drain to vdd and the series capacitor feeds rfout), so
+the harmonics of M_O2's current pulses reach the load. On the extracted stage H2 is -16.8 to
+-19.6 dBc and H3 -20.1 to -23.0 dBc at tt, ss_hot and ff_cold (`make harmonics` on commit
+c3f4edd, case drawn in "Harmonics at rfout"), against a goal of -30 dBc.
+
+With the coil and the drain capacitance fixed, the series capacitor alone sets the drain load, so a
+capacitor from rfout to vss only works together with a smaller coil, and a smaller coil at a Q of 10
+loses more power. We retuned coil, series capacitor and tap on transistors at tt, holding M_O2's
+fundamental drain impedance to that of the drawn match's schematic, and ran each case at tt, ss_hot and ff_cold with
+out_match as a schematic (`make harmonics`, commit c3f4edd). The table compares them with the
+drawn match's schematic. H2 and H3 are the highest over the three corners.
+
+| coil | tap | series capacitor | pout, ss_hot | pout_package, ss_hot | H2 | H3 | conduction, ff_cold |
+|---|---|---|---|---|---|---|---|
+| 6.1 nH | none | 0.62 pF | -1.08 dBm | -1.27 dBm | -16.8 dBc | -20.0 dBc | 161 deg |
+| 5.5 nH | 0.63 pF | 0.84 pF | -1.19 dBm | -1.13 dBm | -20.6 dBc | -24.6 dBc | 164 deg |
+| 4.5 nH | 1.34 pF | 1.14 pF | -1.65 dBm | -1.30 dBm | -23.8 dBc | -28.2 dBc | 168 deg |
+| 4.0 nH | 1.78 pF | 1.33 pF | -2.01 dBm | -1.53 dBm | -24.8 dBc | -29.7 dBc | 173 deg |
+| 3.0 nH | 3.21 pF | 1.79 pF | -3.30 dBm | -2.40 dBm | -27.1 dBc | -32.7 dBc | 195 deg |
+| 2.5 nH | 4.45 pF | 2.13 pF | -4.41 dBm | -3.20 dBm | -28.2 dBc | -34.3 dBc | 211 deg |
+
+No case reaches -30 dBc on H2 at all three corners. At 2.5 nH H2 is -30.8 dBc at tt but -28.2 dBc
+at ff_cold, while pout falls to -4.4 dBm at ss_hot and M_O2 conducts for 211 deg at ff_cold. The
+loss grows faster at ss_hot than at tt (0.45 and 0.57 dB at 4.5 nH). A smaller coil puts more of
+the tank's capacitance into MIM, whose corners move it by 10%, so the drain detunes away from tt.
+M_O2's drain voltage over its channel current, computed from the runs' drain records, has a phase
+of -10.8 and -11.0 deg at tt in the drawn match's schematic and the 3.0 nH case, but -13.1 and -22.9 deg
+at ss_hot and -6.0 and +4.3 deg at ff_cold. This is also why conduction passes 180 deg at ff_cold
+from 3.0 nH down. The first tap values tried (0.53 pF tap and 0.86 pF series capacitor at 5.5 nH)
+presented 188 ohm instead of 204.6 ohm at the drain at tt and lost 0.19 dB there for 2 dB of H2. A
+linear model that counts the pad's 100 fF gave the tap and series capacitor that the transistors
+confirmed.
+
+Only the 5.5 nH case keeps every row's margin (0.11 dB of pout at ss_hot for 2.3 to 3.9 dB less H2),
+and it still misses the goal by about 9 dB. The power margin at ss_hot is also needed for the split
+device form, which costs more than all of it (see the design review, F2). The match was therefore
+kept at 6.1 nH and 0.62 pF with no tap, and H2 and H3 stay printed as unmet goals. With the
+specification's coil and a capacitor-only match, the remaining rejection must come from a filter
+after rfout, outside this IP.
