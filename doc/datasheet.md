@@ -169,7 +169,7 @@ figures on the model.
 
 The output network is a high-pass L-match (a shunt coil at the drain and a series capacitor to
 rfout), so the drain's harmonics reach the load. The stretch rows h2 and h3 bound them by a goal of
--30 dBc, which they miss (doc/design_notes.md, "Harmonics at rfout"). An off-chip filter in the
+-30 dBc, which they miss (doc/design_notes.md, "Harmonics at rfout and a capacitive tap", and doc/harmonics.md). An off-chip filter in the
 antenna's match must take them down. Code 15, extracted, from the pout and pout_package benches:
 
 <!-- generated: harmonics -->
