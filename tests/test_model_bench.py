@@ -470,7 +470,9 @@ class StreamModelTest(unittest.TestCase):
         path.write_text(text)
         return path
 
-    def play(self, tables_path, words=None):
+    def play(self, tables_path, words=(0,) * 16, default=False):
+        # A zero table unless told, so that env_if's default words stay out of the known answers
+        words = None if default else list(words)
         record = bench.play_stream(self.image, tables_path, self.stream, self.folder.name, "play", self.PER_CLOCK, words)
         return record, bench.stream_evm(self.stream, record.amplitude, record.phase)[0]
 
@@ -532,11 +534,18 @@ class StreamModelTest(unittest.TestCase):
         self.assertAlmostEqual(turned, linear, places=9)
 
     def test_default_table_after_reset(self):
-        record, _ = self.play(CASES / "model_linear.txt")
-        self.assertEqual(len(record.words), 16)
-        self.assertTrue(all(-128 <= word <= 127 for word in record.words))
-        np.testing.assert_array_equal(record.word, np.asarray(record.words)[self.stream.codes][:, None]
-                                      * np.ones(self.PER_CLOCK))
+        # Without a table written, the words played are the defaults in rtl/env_if.sv
+        text = (ROOT / "rtl" / "env_if.sv").read_text()
+        block = text[text.index("BEGIN default table"):text.index("END default table")]
+        found = {15 if entry == "default" else int(entry[3:]): int(sign + word) for entry, sign, word
+                 in re.findall(r"(4'd\d+|default):\s*default_word\s*=\s*(-?)8'sd(\d+);", block)}
+        defaults = [found[entry] for entry in range(16)]
+        record, played = self.play(CASES / "model_ampm.txt", default=True)
+        self.assertEqual(record.words, defaults)
+        np.testing.assert_array_equal(record.word, np.asarray(defaults)[self.stream.codes][:, None] * np.ones(self.PER_CLOCK))
+        np.testing.assert_allclose(record.phase, 2.0 * self.stream.codes[:, None] + 0.25 * record.word, atol=1e-9)
+        _, written = self.play(CASES / "model_ampm.txt", words=defaults)
+        self.assertAlmostEqual(played, written, places=9)
 
     def run_testbench(self, *arguments):
         out = Path(self.folder.name) / "bad_out.txt"
