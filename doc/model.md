@@ -114,10 +114,10 @@ the EVM holds is the 4-bit quantization, the AM-AM and AM-PM bends, and vg's pol
 the envelope behind the phase after every clock edge. evm_pct is taken with env_if's default table
 after reset, evm_nopd_pct with the table written to zero words. evm_points_pct compares with the
 constellation points instead, and so adds the intersymbol interference that filters cut at 6 symbols
-leave on their own (2.0% for the ideal stream held over the clocks). The same stream on the tt tables
-of the run below with pole_ns and slew_v_per_us set to 0 gives 2.07% instead of 2.37% (play_stream of
-tools/model_bench.py, run by hand on those tables), so about a quarter of the tt EVM's power comes from
-the envelope's lag.
+leave on their own (2.0% for the ideal stream held over the clocks). The same stream with zero words on
+the tt tables of the run below, with pole_ns and slew_v_per_us set to 0, gives 2.07% instead of 2.37%
+(play_stream of tools/model_bench.py, run by hand on those tables), so about a quarter of the tt
+EVM's power comes from the envelope's lag.
 
 ## The model at every code and on a step
 
@@ -166,21 +166,26 @@ the same step at tt, run at both tolerances, the settling time did not move and 
 ## Results
 
 From `signoff sim signoff/polar_pa.toml model --corner CORNER -j 2` and the same for model_codes, one
-after the other at tt, ss_hot and ff_hot, on commit e7a77e1, with every leaf as its extraction. env_if's
-default table is all zero on that commit, so evm_nopd_pct equals evm_pct. CPU time is the bench's own
-count, ngspice and Icarus included.
+after the other at tt, ss_hot and ff_hot, on commit 29a062f, with every leaf as its extraction. env_if's
+default table on that commit runs from 69 (17.25 deg) at code 0 to 0 at code 15. CPU time is the bench's
+own count, ngspice and Icarus included.
 
 | corner | amp_model_mv | amp_stage_mv | amp_err_db | evm_pct | evm_nopd_pct | evm_points_pct | min_step_lsb | pole_ns | slew_v_per_us | CPU time |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 340.7 | 341.4 | 0.019 | 2.37 | 2.37 | 3.18 | 0.970 | 15.0 | 24.2 | 33.4 s |
-| ss_hot | 276.0 | 275.8 | 0.006 | 2.49 | 2.49 | 3.26 | 0.909 | 13.7 | 21.4 | 29.6 s |
-| ff_hot | 361.4 | 364.9 | 0.084 | 2.64 | 2.64 | 3.39 | 0.919 | 18.3 | 27.2 | 32.9 s |
+| tt | 340.7 | 341.4 | 0.019 | 2.29 | 2.37 | 3.09 | 0.970 | 15.0 | 24.2 | 32.9 s |
+| ss_hot | 276.0 | 275.8 | 0.006 | 2.43 | 2.49 | 3.19 | 0.909 | 13.7 | 21.4 | 29.6 s |
+| ff_hot | 361.4 | 364.9 | 0.084 | 2.55 | 2.64 | 3.30 | 0.919 | 18.3 | 27.2 | 32.8 s |
 
 | corner | code_err_max_db | at code | phase_err_max_deg | step_settle_ns | model_settle_ns | step_settle_diff_ns | vb_shift_mv | vb_drift_mv | CPU time |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.028 | 15 | 0.19 | 56.0 | 53.3 | 2.8 | 0.11 | -0.47 | 154 s |
-| ss_hot | 0.015 | 0 | 0.16 | 59.7 | 48.3 | 11.5 | 0.32 | -0.63 | 134 s |
-| ff_hot | 0.109 | 15 | 0.05 | 64.2 | 64.3 | 0.01 | 0.12 | -0.79 | 158 s |
+| tt | 0.028 | 15 | 0.19 | 56.0 | 53.3 | 2.8 | 0.11 | -0.47 | 155 s |
+| ss_hot | 0.015 | 0 | 0.16 | 59.7 | 48.3 | 11.5 | 0.32 | -0.63 | 133 s |
+| ff_hot | 0.109 | 15 | 0.05 | 64.2 | 64.3 | 0.01 | 0.12 | -0.79 | 155 s |
+
+The default table takes the model's AM-PM at tt, 17.0 deg from code 0 to code 15, down to a spread of
+0.26 deg (model_phase_deg_N plus a quarter of pd_word_N), yet the EVM falls only from 2.37% to 2.29%.
+The phase error sits mostly at the low codes, where the amplitude is small, so the quantization and
+the envelope's lag dominate.
 
 Every row holds at the three corners: model_codes within its 0.5 dB and its goal of 0.2 dB, and
 model_step within its 20 ns. The goal of 10 ns on model_step is missed at ss_hot, by 1.5 ns. There the
