@@ -1,7 +1,7 @@
 # polar_pa: layout, simulation and checks
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LEAVES := env_dac fb_pair lvl_shift pa_cascode preamp out_match decap
-BENCHES := pout codes envbw loop startup walk model logic flow
+BENCHES := pout codes envbw loop startup walk model model_codes logic flow
 PYTHON ?= python3
 comma := ,
 SHELL := /bin/bash

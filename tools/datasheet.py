@@ -23,7 +23,7 @@ CODES = 16
 REFERENCE_CODE = 15
 TYPICAL = "tt"
 
-VIEW_OF_BENCH = {"model": "model", "logic": "RTL", "flow": "flow"}
+VIEW_OF_BENCH = {"model": "model", "model_codes": "model", "logic": "RTL", "flow": "flow"}
 PLOTS = {"codes": "datasheet_codes.png", "ampm": "datasheet_ampm.png",
          "walk": "datasheet_walk.png", "margin": "datasheet_margin.png"}
 BLOCKS = ("results", "predistortion", "harmonics", "stress", "package", "plots", "model")
