@@ -47,9 +47,6 @@ module env_if (
   // END default table
 
   logic [7:0] words [16];
-  logic [3:0] next_code;
-
-  assign next_code = tx_en ? code : 4'd0;
 
   // Predistortion table
   always_ff @(posedge clk or negedge rst_n) begin
@@ -61,18 +58,32 @@ module env_if (
     end
   end
 
-  // Code and its word leave on one edge. A word written on the same edge reaches phase and
-  // table_rdata one edge later.
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      d <= 4'd0;
-      phase <= default_word(4'd0);
+    if (!rst_n)
       table_rdata <= 8'd0;
-    end else begin
-      d <= next_code;
-      phase <= words[next_code];
+    else
       table_rdata <= words[table_addr];
-    end
+  end
+
+  // DAC code and its word, loaded on one edge. A word written on that edge reaches phase and
+  // table_rdata one edge later.
+  logic [3:0] next_code;
+  assign next_code = tx_en ? code : 4'd0;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      d <= 4'd0;
+    else if (!tx_en)
+      d <= 4'd0;
+    else
+      d <= code;
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      phase <= default_word(4'd0);
+    else
+      phase <= words[next_code];
   end
 
 endmodule

@@ -17,7 +17,8 @@ done
 rtl=$root/rtl/env_if.sv
 model=$root/model/polar_pa_model.sv
 tables=$root/tests/cases/logic_tables.txt
-for file in "$rtl" "$model" "$tables" "$root"/benches/logic/env_if_tb.sv "$root"/benches/logic/env_if_reset_tb.sv; do
+words=$root/benches/phase_words.inc
+for file in "$rtl" "$model" "$tables" "$words" "$root"/benches/logic/env_if_tb.sv "$root"/benches/logic/env_if_reset_tb.sv; do
   [ -f "$file" ] || die "missing $file"
 done
 
@@ -51,7 +52,23 @@ run() {
 }
 
 compile env_if_tb "$root/benches/logic/env_if_tb.sv" "$rtl" "$model"
-run env_if_tb failures "+tables=$tables"
+
+# The default words are read strictly: a copy with one word missing and a copy with one garbled
+# must both stop the bench with its reader's message
+refuse() {
+  local name=$1 edit=$2 message=$3
+  local copy=$out/words_$name.inc log=$out/words_$name.log
+  sed "$edit" "$words" > "$copy"
+  cmp -s "$words" "$copy" && die "the $name copy of $words is unchanged"
+  if vvp -n "$out/env_if_tb.vvp" "+tables=$tables" "+words=$copy" > "$log" 2>&1; then
+    die "env_if_tb ran on $copy"
+  fi
+  grep -q "$message" "$log" || die "env_if_tb stopped on $copy without saying '$message' (see $log)"
+}
+refuse missing 's/ *pd_word_9=[^ ]*//' "pd_word_9 is missing"
+refuse garbled 's/pd_word_4=[^ ]*/pd_word_4=0x1f/' "pd_word_4 is '0x1f', not a whole number"
+
+run env_if_tb failures "+tables=$tables" "+words=$words"
 
 compile env_if_reset_tb "$root/benches/logic/env_if_reset_tb.sv" "$rtl"
 run env_if_reset_tb reset_x
