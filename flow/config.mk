@@ -14,15 +14,15 @@ export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.1
 
-# The ports meet cells inside the IP, and the gate netlist runs on transistors in the walk,
-# so the flow's port buffers are left out
+# The ports meet cells inside the IP, so the flow's port buffers are left out
 export DONT_BUFFER_PORTS = 1
 
 # Floorplan and placement
-# The stock grid's TopMetal stripes and core ring need a core about 60 um wide
-export DIE_AREA = 0 0 100 100
-export CORE_AREA = 20 20 80 80
-export PLACE_DENSITY = 0.6
+# The phase table's 128 flip-flops and its two read multiplexers fill about 60% of this core
+# at placement. A denser core took longer in the detailed router.
+export DIE_AREA = 0 0 200 200
+export CORE_AREA = 20 20 180 180
+export PLACE_DENSITY = 0.65
 
 # The kit's fanout limit of 8 binds the clock tree as well
 export CTS_CLUSTER_SIZE = 8

@@ -10,7 +10,7 @@ set inputs [all_inputs -no_clocks]
 set_input_delay -max [expr {0.3 * $clk_period}] -clock clk $inputs
 set_input_delay -min 0.0 -clock clk $inputs
 
-# The DAC's code inverters
+# The DAC's code inverters, the phase modulator and the register port's reader
 set_output_delay [expr {0.3 * $clk_period}] -clock clk [all_outputs]
 set_load 0.02 [all_outputs]
 
