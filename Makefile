@@ -152,10 +152,8 @@ datasheet:
 	@test -n "$(COMMIT)" || { echo "datasheet: give COMMIT, the commit of the run in $(RUN)" >&2; exit 1; }
 	$(PYTHON) tools/datasheet.py $(RUN) --commit $(COMMIT)
 
-# env_if: its logic bench in Icarus, the stock OpenROAD flow, and its gates as a SPICE subcircuit
-.PHONY: logic flow env_if env_if_spice
-ENV_IF_PORTS := vdd vss clk rst_n tx_en code0 code1 code2 code3 d0 d1 d2 d3
-KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+# env_if: its logic bench in Icarus and the stock OpenROAD flow
+.PHONY: logic flow env_if
 
 logic:
 	bash benches/logic/run_logic.sh build/logic
@@ -164,22 +162,22 @@ flow:
 	bash flow/run_flow.sh build/flow
 
 ENV_IF_NETLIST := build/flow/results/ihp-sg13g2/env_if/base/6_final.v
+# The routed netlist's ports in the order that the walk's d_cosim vectors connect them
+ENV_IF_PORTS := clk rst_n table_we tx_en code d phase table_addr table_rdata table_wdata
 KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 KIT_VERILOG_NOTE := sorry: ifnone with an edge-sensitive path is not supported
 
-# The routed netlist for the walk, compiled for d_cosim with the kit's cell models. The kit's
-# specify blocks give one known note each; any other message from the compiler fails.
+# The routed netlist for the walk, compiled for d_cosim with the kit's cell models. d_cosim
+# connects the ports in the module's order, which the flow's netlist writer chooses, so a
+# different order fails here. The kit's specify blocks give one known note each; any other
+# message from the compiler fails.
 env_if: flow
 	@mkdir -p build/env_if
+	@ports=$$(sed -n '/^module env_if *(/,/);/p' $(ENV_IF_NETLIST) | sed 's/^module env_if *(//; s/[,;)]/ /g' | xargs); \
+	  test "$$ports" = "$(ENV_IF_PORTS)" || \
+	  { echo "env_if: the routed netlist's ports are '$$ports', the walk expects '$(ENV_IF_PORTS)'" >&2; exit 1; }
 	iverilog -g2012 -s env_if -o build/env_if/env_if.vvp $(ENV_IF_NETLIST) \
 	  $(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.v 2> build/env_if/iverilog.log \
 	  || { cat build/env_if/iverilog.log >&2; exit 1; }
 	@if grep -v -F "$(KIT_VERILOG_NOTE)" build/env_if/iverilog.log | grep -q .; then \
 	  cat build/env_if/iverilog.log >&2; echo "env_if: iverilog printed more than the kit's known notes" >&2; exit 1; fi
-
-# The same netlist as a SPICE subcircuit on the kit's transistors, which no bench runs
-env_if_spice: flow
-	@mkdir -p build/env_if
-	$(PYTHON) tools/gates_spice.py $(ENV_IF_NETLIST) \
-	  build/env_if/env_if_gates.spice --cells $(KIT_CELLS) --module env_if --name env_if_gates \
-	  --ports "$(ENV_IF_PORTS)"
