@@ -418,6 +418,73 @@ def settling_time(t_end, amplitude, t_step, final, tolerance):
     return float(t_end[outside[-1]] - t_step)
 
 
+def cycle_phasors(t, v, freq):
+    """Phasor of every whole carrier period from t[0], with each period's end. Its magnitude is the
+    envelope, and its angle the phase (deg) against cos 2 pi f t."""
+    t, v = _waveform(t, v)
+    freq = _positive("freq", freq)
+
+    count = int(math.floor((t[-1] - t[0]) * freq + 1e-6))
+    if count < 1:
+        raise MeasureError("record is shorter than one carrier period")
+
+    starts = t[0] + np.arange(count) / freq
+    points = _points_per_period(t, freq, t[0], t[0] + count / freq)
+    return starts + 1.0 / freq, _phasors(t, v, freq, starts, 1, points)
+
+
+def _wrapped_deg(angle):
+    """Angles folded into (-180, 180] deg."""
+    return 180.0 - np.mod(180.0 - np.asarray(angle, dtype=float), 360.0)
+
+
+def settled_phases(t_end, phasor, t0, period, count, tail):
+    """Mean phase (deg) of the per-cycle phasors over the last `tail` seconds of each of `count` samples."""
+    t_end = _scale("t_end", t_end, 1)
+    phasor = np.asarray(phasor, dtype=complex)
+    if phasor.shape != t_end.shape or not np.all(np.isfinite(phasor)):
+        raise MeasureError("phasor: one finite value is needed for every cycle end")
+    t0 = _finite("t0", t0)
+    period = _positive("period", period)
+    count = _whole("count", count, 1)
+    tail = _positive("tail", tail)
+    if tail > period:
+        raise MeasureError(f"tail {tail:.4g} s is longer than the sample period {period:.4g} s")
+
+    guard = 1e-9 * period
+    phases = []
+    for index in range(count):
+        stop = t0 + (index + 1) * period
+        inside = (t_end > stop - tail + guard) & (t_end <= stop + guard)
+        if not inside.any():
+            raise MeasureError(f"sample {index} has no whole carrier cycle ending in its last {tail:.4g} s")
+        magnitude = np.abs(phasor[inside])
+        if not np.all(magnitude > 0):
+            raise MeasureError(f"sample {index} has a cycle with no carrier, so its phase is undefined")
+        # Unit phasors, so that a phase near +/-180 deg averages without a wrap
+        phases.append(math.degrees(np.angle(np.mean(phasor[inside] / magnitude))))
+    return phases
+
+
+def phase_error(t_end, phase_deg, t_from, t_stop, reference_deg):
+    """Largest phase difference (deg) from reference_deg over the cycles that end after t_from and
+    by t_stop. Where no cycle ends in between, the last cycle by t_stop is taken."""
+    t_end = _scale("t_end", t_end, 1)
+    phase_deg = _matching("phase", phase_deg, t_end)
+    t_from = _finite("t_from", t_from)
+    t_stop = _finite("t_stop", t_stop)
+    reference_deg = _finite("reference", reference_deg)
+
+    inside = (t_end > t_from) & (t_end <= t_stop)
+    if not inside.any():
+        before = np.flatnonzero(t_end <= t_stop)
+        if not before.size:
+            raise MeasureError(f"no carrier cycle ends by {t_stop:.4g} s")
+        inside = np.zeros(t_end.size, dtype=bool)
+        inside[before[-1]] = True
+    return float(np.max(np.abs(_wrapped_deg(phase_deg[inside] - reference_deg))))
+
+
 def startup_settling(t, signal, target, start, tolerance):
     """Time from start until signal last leaves target +/- tolerance*|target|.
 
@@ -673,7 +740,8 @@ def run_walk(args):
     if args.t0 < t[0] or t[-1] < stop - 1e-6 * args.period:
         raise MeasureError(f"{args.file}: record {t[0]:.4g}..{t[-1]:.4g} s does not cover the "
                            f"{count} samples from {args.t0:.4g} to {stop:.4g} s")
-    t_end, amplitude = _in_file(args.file, envelope, t, v, args.freq)
+    t_end, phasor = _in_file(args.file, cycle_phasors, t, v, args.freq)
+    amplitude = np.abs(phasor)
     levels = _in_file(args.file, settled_levels, t_end, amplitude, args.t0, args.period, count, args.tail)
     try:
         _, lsb, _ = inl_lsb(levels[args.first:args.last + 1])
@@ -695,7 +763,7 @@ def run_walk(args):
     # the sample before it.
     ramp_level = {code: levels[args.first + position] for position, code in enumerate(ramp)}
     guard = 1e-9 * args.period
-    settles = []
+    settles = {}
     for index in large:
         code = sequence[index]
         if code not in ramp_level:
@@ -708,8 +776,27 @@ def run_walk(args):
             # Unsettled at the sample's end: the step takes the whole sample and more
             settle = args.period
         figures.append((f"settle_ns_{index}", settle * 1e9))
-        settles.append(settle * 1e9)
-    figures.append(("settle_max_ns", max(settles)))
+        settles[index] = settle
+    figures.append(("settle_max_ns", max(settles.values()) * 1e9))
+    if args.phase_ref is None:
+        return figures
+
+    # Phase after each large step, from its settle time to the sample's end, against the ramp's
+    # settled phase at the reference code. A step that never settles is judged on its last cycle.
+    if args.phase_ref not in ramp:
+        raise UsageError(f"--phase-ref {args.phase_ref} is not a code of the ramp --first..--last")
+    phases = _in_file(args.file, settled_phases, t_end, phasor, args.t0, args.period, count, args.tail)
+    ramp_phases = phases[args.first:args.last + 1]
+    reference = ramp_phases[ramp.index(args.phase_ref)]
+    cycle_phase = np.degrees(np.angle(phasor))
+    errors = []
+    for index, settle in settles.items():
+        t_step = args.t0 + index * args.period
+        error = _in_file(args.file, phase_error, t_end, cycle_phase, t_step + settle + guard,
+                         t_step + args.period + guard, reference)
+        figures.append((f"phase_err_deg_{index}", error))
+        errors.append(error)
+    figures += [("phase_err_max_deg", max(errors)), ("phase_spread_deg", ampm_spread(ramp_phases))]
     return figures
 
 
@@ -880,6 +967,12 @@ def build_parser():
     walk.add_argument("--last", type=_index, default=15, help="last sample of the ramp, 15 by default")
     walk.add_argument("--tail", type=_positive_number, required=True,
                       help="end part of each sample that is averaged into its settled level (s)")
+    walk.add_argument("--phase-ref", type=_index, metavar="CODE",
+                      help="ramp code whose settled phase is the reference; then phase_err_deg_<i> (the "
+                           "largest phase difference from it over the cycles from settle_ns_<i> to the "
+                           "sample's end, or over its last cycle where the step never settles), "
+                           "phase_err_max_deg and phase_spread_deg (spread of the ramp's settled phases) "
+                           "are printed too")
     walk.set_defaults(run=run_walk)
     return parser
 
