@@ -18,11 +18,12 @@ export HOLD_SLACK_MARGIN = 0.1
 export DONT_BUFFER_PORTS = 1
 
 # Floorplan and placement
-# The phase table's 128 flip-flops and its two read multiplexers fill about 60% of this core
-# at placement. A denser core took longer in the detailed router.
-export DIE_AREA = 0 0 200 200
-export CORE_AREA = 20 20 180 180
-export PLACE_DENSITY = 0.65
+# The phase table's 128 flip-flops, its two read multiplexers and the hold cells fill about half
+# of this core. The 160 um core at a density of 0.65 routed clean as well, but took 1.7 times as
+# long in the detailed router.
+export DIE_AREA = 0 0 220 220
+export CORE_AREA = 20 20 200 200
+export PLACE_DENSITY = 0.55
 
 # The kit's fanout limit of 8 binds the clock tree as well
 export CTS_CLUSTER_SIZE = 8
