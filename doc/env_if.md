@@ -51,7 +51,8 @@ The default table is the function default_word, between the markers "BEGIN defau
 default table". That block, and the same words as .param lines in benches/phase_words.inc, are written
 by tools/phase_table.py from the codes bench at tt, and are not edited by hand. The codes bench gives
 each code's carrier its default word, and the logic bench holds the RTL's table equal to that file. In
-this revision both hold the generator's placeholder, sixteen zeros.
+this revision both hold the words from the codes bench at tt on commit ed8d155, from 69 for code 0
+(17.25 deg) down to 0 for code 15.
 
 ## Timing at the pins
 
@@ -121,21 +122,22 @@ flow/constraint.sdc), writing everything into the folder it is given (build/flow
 repairs and times the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5%
 derate and a hold margin of 0.1 ns. Afterwards flow/slack.tcl reports the worst slack of each path
 group at each corner on the routed, extracted design, and tools/flow_figures.py prints the worst of
-them together with the detailed router's last violation count. The die is 200 um square with a core
-of 160 um, placed at a density of 0.65. The flow's port buffers are left out.
+them together with the detailed router's last violation count. The die is 220 um square with a core
+of 180 um, placed at a density of 0.55. The flow's port buffers are left out.
 
 | figure | value | at |
 |---|---|---|
-| worst setup slack | 65.82 ns | slow |
-| worst hold slack | 0.102 ns | fast |
+| worst setup slack | 65.65 ns | slow |
+| worst hold slack | 0.097 ns | fast |
 | violations after detailed routing | 0 | |
-| cells | 681: 148 sg13g2_dfrbpq_1, 184 sg13g2_mux2_1 and 40 sg13g2_mux4_1, 31 sg13g2_dlygate4sd3_1 for hold, 136 buffers, 142 other gates | |
-| design area | 15731 um2, 64% of the core | |
+| cells | 804: 148 sg13g2_dfrbpq_1, 98 sg13g2_mux2_1 and 49 sg13g2_mux4_1, 70 sg13g2_dlygate4sd3_1 for hold, 134 buffers, 305 other gates | |
+| design area | 16375 um2, 52% of the core | |
 
 These figures are the flow view from `signoff sim signoff/polar_pa.toml flow --corner tt -j 2` on
-commit 6768be1. That run took 106 s on the wall and 156 s of CPU (142 s user, 13 s system), most of it
-in the detailed router. A core of 150 um at a density of 0.72 routed clean as well but took 20 s longer
-in the router.
+commit 44665d5. That run took 119 s on the wall and 169 s of CPU (156 s user, 13 s system), 65 s of
+the wall time in the detailed router. The hold repair aims at 0.1 ns and stops 3 ps short of it at
+the fast corner, which the hold row (at least 0 ns) does not mind. With the same words, the 160 um
+core at a density of 0.65 routed clean as well, but its detailed router took 112 s.
 
 ## Gate netlist in the walk
 
@@ -180,16 +182,26 @@ ramp's settled phase at code 15 over the cycles from that step's settle time to 
 (phase_err_max_deg) and the spread of the ramp's settled phases over its sixteen codes
 (phase_spread_deg). No row judges them yet.
 
-| figure | tt |
-|---|---|
-| phase_err_deg_16 (15 to 0) | 17.2 deg |
-| phase_err_deg_17 (0 to 15) | 0.15 deg |
-| phase_err_deg_18 (15 to 7) | 2.82 deg |
-| phase_spread_deg | 17.2 deg |
+| figure | tt, default words | tt, words of zero |
+|---|---|---|
+| phase_err_deg_16 (15 to 0) | 3.01 deg | 17.2 deg |
+| phase_err_deg_17 (0 to 15) | 0.15 deg | 0.15 deg |
+| phase_err_deg_18 (15 to 7) | 0.22 deg | 2.82 deg |
+| phase_spread_deg | 0.21 deg | 17.2 deg |
 
-These are from `signoff sim signoff/polar_pa.toml walk --corner tt -j 1` on commit af7c455, on the
-extracted stage through env_if's routed netlist, with the placeholder table of zeros, so they show the
-stage's own AM-PM. The walk's other figures equal the README's at tt (settle_max_ns 57.7 ns, 15 steps
-up and 2 of 2 in the middle). The run took 397 s of analysis (6 min 42 s on the wall), 6% over the 373 s
-that the README gives for the walk. The same deck with the carrier from the former sine source took
-394 s and 270596 time points against 270600, so the behavioural carrier costs under 1%.
+Both columns are from `signoff sim signoff/polar_pa.toml walk --corner tt -j 1` on the extracted stage
+through env_if's routed netlist: the first on commit 44665d5 with the default words of ed8d155, the
+second on commit af7c455, whose table still held zeros, so it shows the stage's own AM-PM. The walk's
+other figures equal the README's at tt in both (settle_max_ns 57.7 ns, 15 steps up and 2 of 2 in the
+middle).
+
+With the words applied, the ramp's settled phases lie within 0.21 deg of one another, but the 15 to 0
+step is still 3.0 deg off when its amplitude has come within half an LSB (29 ns after the step). The
+word changes on the clock edge, while the stage's own phase follows the envelope's tail, which at
+code 0 lasts some 80 ns: the error is 9.4 deg 10 ns after the step, 2.9 deg after 30 ns, 0.5 deg after 60 ns and
+0.04 deg at the end of the sample. A table of settled words cannot follow that tail.
+
+The run with the default words took 406 s of analysis (6 min 51 s on the wall), 9% over the 373 s that
+the README gives for the walk, and the run with zeros 397 s. A copy of the deck with zeros and the
+carrier from the former sine source took 394 s and 270596 time points against 270600, so the
+behavioural carrier itself costs under 1%.
