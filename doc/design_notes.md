@@ -421,3 +421,37 @@ device form, which costs more than all of it (see the design review, F2). The ma
 kept at 6.1 nH and 0.62 pF with no tap, and H2 and H3 stay printed as unmet goals. With the
 specification's coil and a capacitor-only match, the remaining rejection must come from a filter
 after rfout, outside this IP.
+
+## The reset fault stopped applying when env_if gained its table
+
+When env_if gained the phase table (ed8d155), its code register moved into one block with the
+phase word, and tests/faults/reset_bit3.patch, which edits the code register's reset line, no longer
+applied. No run had planted it since. d, phase and table_rdata now each have a register block of
+their own, d's in the form that the patch expects, and the patch applies again unchanged. Planted
+on a copy, the logic bench gives failures = 35 and the reset test reset_x = 18.
+
+## env_if outgrew its floorplan
+
+With the table's 128 flip-flops env_if went from 18 cells to about 800, and the flow stopped at
+455% utilization on the 100 um die. The die grew to 200 um, and with the generated default words
+(reset-to-one bits, more hold cells) the 160 um core took 171 s to route. The die is now 220 um with
+a 180 um core at 55% density: 804 cells and 16375 um2, setup slack 65.65 ns, hold slack 0.0967 ns
+and no route violation, in 119 s on the wall (`signoff sim signoff/polar_pa.toml flow` on commit
+44665d5).
+
+## A static word table and the envelope's tail
+
+In the walk the carrier follows env_if's phase output, so each word steps the carrier's phase on
+the clock edge, while the stage's own phase follows its amplitude through the envelope's tail.
+After the 15-0 step at tt the phase at rfout is 9.4 deg off at 10 ns, 2.9 deg off at 30 ns, where
+the amplitude is within half an LSB, and 0.04 deg off at the sample's end (`signoff sim
+signoff/polar_pa.toml walk --corner tt` on commit 44665d5). A table of settled words cannot follow
+the tail. The walk prints the error after each large step has settled as phase_err_deg_N; no row
+bounds it.
+
+## Icarus read negative words as zero
+
+The model's stream testbench and the logic bench read phase words from text. Icarus's string
+atoi() ignores a leading minus, so every negative word was written as 0, and $sscanf with %d takes
+x and z as digits. Both readers now check each field character by character and read the sign
+themselves, and a test writes negative words through the port and reads them back.
