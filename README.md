@@ -32,7 +32,11 @@ failures met on the way. doc/model.md describes the real-number model of the amp
 (model/polar_pa_model.sv) and the bench that fills its tables at each corner. The code reaches the
 DAC through env_if (rtl/env_if.sv), a 4-bit register on the 10 MHz envelope clock with reset and
 transmit enable, which goes through the stock OpenROAD flow (flow/) and is described in
-doc/env_if.md.
+doc/env_if.md. env_if also holds the phase predistortion of the low codes: a table of one 8-bit phase
+word a code, written through a small register port, whose word for the code on the DAC leaves on the
+same clock edge for the phase modulator outside the IP. The default table is generated from the
+codes bench at tt by tools/phase_table.py (`make phase_table`) and cancels the stage's AM-PM, about
+17 deg from code 15 to code 0, to a fraction of a degree at tt.
 
 The datasheet, with pins, operating conditions, results and plots, is [doc/datasheet.md](doc/datasheet.md).
 
@@ -190,6 +194,12 @@ against 78 s with the DAC pins driven from sources, which would have made the wa
 corner and CI about 150 CPU minutes for the walk alone. Through d_cosim the same 300 ns took 82 s
 (doc/env_if.md has the bridges and the runs).
 
+The walk's carrier follows env_if's phase output. The bench's carrier source leads by the signed word
+that env_if sends with each code, 0.25 deg an LSB, as the phase modulator outside the IP would apply
+it, and the table's write port is held low, so the walk runs the default table. The walk prints the
+largest phase error once each step of more than one code has settled, against the ramp's settled
+phase at code 15 (phase_err_deg_N), and the spread of the ramp's settled phases (phase_spread_deg).
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine (read `signoff help`).
@@ -221,12 +231,13 @@ Python 3 with NumPy and the klayout module, and make. The datasheet's plots need
     make extract    # their extraction, merged, in build/merged
     make flow       # env_if through the stock OpenROAD flow, into build/flow
     make env_if     # the flow, then env_if's routed netlist compiled for d_cosim
-    make env_if_spice  # the flow, then the same netlist as a SPICE subcircuit
+    make phase_table COMMIT=...  # env_if's default phase words from a codes run at tt
     make logic      # env_if's self-checking testbench and reset test in Icarus
     make datasheet RUN=build/signoff/polar_pa COMMIT=...   # the datasheet's tables and plots
     make crossings  # the crossings outside CI, into doc/crossings.md
     make review     # the design review's what-if cases, into doc/review_cases.md
     make inl_mn     # the worst INL and M N over the corners and samples, into doc/inl_mn.md
+    make harmonics  # H2 and H3 with the drawn match and retuned taps, into doc/harmonics.md
     make picture    # doc/layout.png
     make port       # the fit behind the derivation of M, into doc/port_fit.txt
 
