@@ -145,6 +145,42 @@ class StreamTest(unittest.TestCase):
             bench.stream_evm(stream, np.ones(10), np.zeros(10))
 
 
+class NgspiceStreamsTest(unittest.TestCase):
+    """A stand-in ngspice on PATH that prints a figure on stdout and notes on stderr."""
+
+    def run_fake(self, stderr_text, exit_code=0):
+        with tempfile.TemporaryDirectory() as folder:
+            folder = Path(folder)
+            fake = folder / "bin" / "ngspice"
+            fake.parent.mkdir()
+            fake.write_text("#!/bin/sh\n"
+                            "printf 'vg_op_15 = 0.8231'\n"
+                            f"printf '{stderr_text}' >&2\n"
+                            "printf '\\nvb_op_15 = 0.31\\n'\n"
+                            f"exit {exit_code}\n")
+            fake.chmod(0o755)
+            old = os.environ["PATH"]
+            os.environ["PATH"] = f"{fake.parent}{os.pathsep}{old}"
+            try:
+                return bench.run_ngspice(folder, "bias", "* deck\n.end\n")
+            finally:
+                os.environ["PATH"] = old
+
+    def test_note_between_figure_and_newline(self):
+        # the note lands where a shared log would have cut the figure's line
+        text = self.run_fake("Note: Starting dynamic gmin stepping\\n")
+        self.assertAlmostEqual(bench.echoed(text, "vg_op_15", "bias.log"), 0.8231)
+        self.assertAlmostEqual(bench.echoed(text, "vb_op_15", "bias.log"), 0.31)
+
+    def test_error_on_stderr_fails(self):
+        with self.assertRaisesRegex(bench.BenchError, "Timestep too small"):
+            self.run_fake("doAnalyses: Timestep too small\\n")
+
+    def test_exit_code_fails(self):
+        with self.assertRaisesRegex(bench.BenchError, "exit code 1"):
+            self.run_fake("", exit_code=1)
+
+
 class FigureTest(unittest.TestCase):
     def test_amplitude_error(self):
         self.assertAlmostEqual(bench.amplitude_error_db(2.0, 1.0), 20 * math.log10(2), places=12)

@@ -334,15 +334,19 @@ NGSPICE_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|si
 def run_ngspice(folder, name, deck):
     path = folder / f"{name}.sp"
     path.write_text(deck)
+    # ngspice's notes go to stderr unbuffered and could land inside a printed figure's line, so the
+    # two streams are kept apart and the figures are read from stdout alone
     log = folder / f"{name}.log"
-    with open(log, "w") as output:
-        done = _tool(["ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    notes = folder / f"{name}.err"
+    with open(log, "w") as output, open(notes, "w") as messages:
+        done = _tool(["ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=messages)
     text = log.read_text(errors="replace")
-    errors = [line.strip() for line in text.splitlines() if NGSPICE_ERROR.search(line)]
+    both = text + "\n" + notes.read_text(errors="replace")
+    errors = [line.strip() for line in both.splitlines() if NGSPICE_ERROR.search(line)]
     if done.returncode != 0 or errors:
         reason = errors[0] if errors else f"exit code {done.returncode}"
-        raise BenchError(f"ngspice failed in {name}.sp: {reason}; see {log}")
-    if "Transient op finished" in text:
+        raise BenchError(f"ngspice failed in {name}.sp: {reason}; see {log} and {notes}")
+    if "Transient op finished" in both:
         print(f"model_bench.py: note: an operating point in {name}.sp converged only by ngspice's transient "
               "fallback", file=sys.stderr)
     return text
