@@ -54,7 +54,7 @@ PACKAGE_COLUMNS = [
     ("stress_package (V)", ("figure", "pout_package", "stress_max_v")),
 ]
 # Device stress: (device, figure prefix) with V_GS, V_GD and V_DS peaks printed as PREFIX_max_v
-STRESS_DEVICES = [("preamplifier NMOS", "pn"), ("preamplifier PMOS", "pp"), ("M_O1", "1"), ("M_O2", "2")]
+STRESS_DEVICES = [("preamplifier NMOS", "_pn"), ("preamplifier PMOS", "_pp"), ("M_O1", "1"), ("M_O2", "2")]
 STRESS_BENCHES = (("pout", ""), ("pout_package", ", package"))
 
 
@@ -156,9 +156,9 @@ FIGURE_LINE = re.compile(r"([A-Za-z_][A-Za-z0-9_]*) = (\S+)")
 def printed_figures(folder):
     """Figures that a bench printed as 'name = number' in one run folder's logs."""
     folder = Path(folder)
-    logs = [folder / name for name in ("run.log", "post.log") if (folder / name).exists()]
+    logs = [folder / name for name in ("run.log", "post.log", "command.log") if (folder / name).exists()]
     if not logs:
-        raise DatasheetError(f"{folder}: no run.log or post.log")
+        raise DatasheetError(f"{folder}: no run.log, post.log or command.log")
     figures = {}
     for log in logs:
         for line in log.read_text(encoding="utf-8", errors="replace").splitlines():
