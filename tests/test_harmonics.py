@@ -1,7 +1,5 @@
 """Known-answer tests of the harmonics that tools/polar_meas.py pout prints."""
 
-import contextlib
-import io
 import math
 import sys
 import tempfile
@@ -13,6 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import polar_meas as meas  # noqa: E402
 
@@ -38,26 +37,7 @@ def carrier(t, levels_dbc, amplitude=0.3):
     return v
 
 
-def write_table(path, names, *columns):
-    np.savetxt(path, np.column_stack(columns), fmt="% .12e", header=" ".join(names), comments="")
-    return str(path)
-
-
-def run_cli(*argv):
-    out = io.StringIO()
-    err = io.StringIO()
-    with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
-        status = meas.main([str(arg) for arg in argv])
-    return status, out.getvalue(), err.getvalue()
-
-
-def figures(stdout):
-    result = {}
-    for line in stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        assert equals, line
-        result[name] = float(value)
-    return result
+from test_polar_meas import figures, run_cli, write_table  # noqa: E402
 
 
 class HarmonicsTest(unittest.TestCase):

@@ -385,6 +385,11 @@ def settled_levels(t_end, amplitude, t0, period, count, tail):
     """Mean per-cycle amplitude over the last `tail` seconds of each of `count` samples."""
     t_end = _scale("t_end", t_end, 1)
     amplitude = _matching("amplitude", amplitude, t_end)
+    return [float(np.mean(amplitude[inside])) for inside in _sample_tails(t_end, t0, period, count, tail)]
+
+
+def _sample_tails(t_end, t0, period, count, tail):
+    """For each of `count` samples, which cycles end in its last `tail` seconds."""
     t0 = _finite("t0", t0)
     period = _positive("period", period)
     count = _whole("count", count, 1)
@@ -394,14 +399,14 @@ def settled_levels(t_end, amplitude, t0, period, count, tail):
 
     # Widen the edges by a hair so that a cycle ending on a sample edge lands in that sample
     guard = 1e-9 * period
-    levels = []
+    tails = []
     for index in range(count):
         stop = t0 + (index + 1) * period
         inside = (t_end > stop - tail + guard) & (t_end <= stop + guard)
         if not inside.any():
             raise MeasureError(f"sample {index} has no whole carrier cycle ending in its last {tail:.4g} s")
-        levels.append(float(np.mean(amplitude[inside])))
-    return levels
+        tails.append(inside)
+    return tails
 
 
 def steps_up(levels, lsb, first, last):
@@ -474,20 +479,8 @@ def settled_phases(t_end, phasor, t0, period, count, tail):
     phasor = np.asarray(phasor, dtype=complex)
     if phasor.shape != t_end.shape or not np.all(np.isfinite(phasor)):
         raise MeasureError("phasor: one finite value is needed for every cycle end")
-    t0 = _finite("t0", t0)
-    period = _positive("period", period)
-    count = _whole("count", count, 1)
-    tail = _positive("tail", tail)
-    if tail > period:
-        raise MeasureError(f"tail {tail:.4g} s is longer than the sample period {period:.4g} s")
-
-    guard = 1e-9 * period
     phases = []
-    for index in range(count):
-        stop = t0 + (index + 1) * period
-        inside = (t_end > stop - tail + guard) & (t_end <= stop + guard)
-        if not inside.any():
-            raise MeasureError(f"sample {index} has no whole carrier cycle ending in its last {tail:.4g} s")
+    for index, inside in enumerate(_sample_tails(t_end, t0, period, count, tail)):
         magnitude = np.abs(phasor[inside])
         if not np.all(magnitude > 0):
             raise MeasureError(f"sample {index} has a cycle with no carrier, so its phase is undefined")
