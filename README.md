@@ -104,11 +104,11 @@ resistance (the CI run of commit 0a1dc95, the same layout).
 
 ## Results
 
-Every figure below is from `.ci/run` on a clean clone of commit 0a1dc95 with an empty HOME, that is
+Every figure below is from `.ci/run` on a clean clone of commit 8192742 with an empty HOME, that is
 `make test` and its `signoff run signoff/polar_pa.toml`, on all five corners of the specification.
 The view "extracted" means every listed cell as extracted and merged, the carrier leaves with their
 wiring resistance, the coil as its model and the pad as its 100 fF estimate. "model" is the
-real-number model on tables that the model bench takes from the extracted stage at the same corner,
+real-number model on tables that the model benches take from the extracted stage at the same corner,
 "RTL" is env_if in Icarus and "flow" is env_if routed by the stock OpenROAD flow. The typical figure
 is at tt (1.20 V, 27 C); the worst is the least favourable of tt, ss_cold, ss_hot, ff_cold and
 ff_hot, and for inl and mn_15 of the 16 fixed-seed mismatch samples at tt. The same table, with
@@ -124,23 +124,26 @@ plots and the model's tables per corner, is in the datasheet.
 | ls_phase_margin | >= 55 deg | 62.4 deg | 62.4 deg | tt | extracted |
 | supply_power | < 10 mW, tt only | 4.84 mW | | tt | extracted |
 | model_match | <= 0.5 dB | 0.019 dB | 0.084 dB | ff_hot | model |
-| ampm (stretch) | <= 10 deg | 5.3 deg | 5.9 deg | ff_cold | extracted |
-| model_evm (stretch) | < 5% | 2.06% | 2.25% | ff_hot | model |
+| ampm (stretch) | <= 10 deg | 5.3 deg | 5.9 deg | ff_cold | extracted, without predistortion |
+| model_evm (stretch) | < 5% | 2.29% | 2.55% | ff_hot | model, default phase words |
 | function_tt | >= 15 steps, tt only | 15 | | tt | extracted, through env_if |
 | function | >= 15 steps | 15 | 15 | all | extracted, through env_if |
 | preamp_phase_margin | >= 45 deg | 89.3 deg | 87.3 deg | ss_cold | extracted |
 | startup | <= 5 us | 0.122 us | 0.128 us | ss_cold | extracted |
 | logic_bench | 0 failures | 0 | | once | RTL |
 | logic_reset | 0 unknown outputs | 0 | | once | RTL |
-| setup_slack | >= 0 ns | 68.5 ns | | slow and fast, 5% derate | flow |
-| hold_slack | >= 0 ns | 0.104 ns | | slow and fast, 5% derate | flow |
+| setup_slack | >= 0 ns | 65.6 ns | | slow and fast, 5% derate | flow |
+| hold_slack | >= 0 ns | 0.0967 ns | | slow and fast, 5% derate | flow |
 | route_violations | 0 | 0 | | once | flow |
 | stress (project) | <= 1.6 V | 1.20 V | 1.46 V | ff_cold | extracted |
 | stress_package (project) | <= 1.6 V | 1.21 V | 1.36 V | ff_cold | extracted, package rails |
+| ampm_pd (project) | <= 3 deg | 0.20 deg | 1.66 deg | ff_cold | extracted, default phase words |
 | pout_package (project) | >= -2 dBm | 0.49 dBm | -1.36 dBm | ss_hot | extracted, package rails |
 | startup_op (project) | <= 0.5 LSB | under 0.0001 LSB | under 0.0001 LSB | all | extracted, codes 0 and 15 |
 | walk_settle (project) | <= 80 ns | 57.7 ns | 66.7 ns | ff_hot | extracted, through env_if |
 | walk_mid (project) | >= 2 steps | 2 | 2 | all | extracted, through env_if |
+| model_codes (project) | <= 0.5 dB | 0.028 dB | 0.109 dB | ff_hot | model against extracted, every code |
+| model_step (project) | <= 20 ns | 2.8 ns | 11.5 ns | ss_hot | model against extracted, 0-to-15 step |
 | model_steps (project) | >= 0.5 LSB | 0.97 LSB | 0.91 LSB | ss_hot | model |
 
 The ss_hot margin of pout is 0.82 dB, and of pout_package 0.64 dB. The package rails are 1 nH and
@@ -158,6 +161,11 @@ goal, so that the review's fixes stay in place:
 | conduction angle of M_O2 | <= 180 deg | 159 deg | 163 deg | ss_cold |
 | die rail ripple on package rails | <= 100 mV | 41.2 mV | 57.3 mV | ff_cold |
 | V_DB of M_O2 | <= 1.6 V | 1.94 V | 2.29 V | ff_cold (missed at every corner) |
+| residual AM-PM with the default phase words (ampm_pd) | <= 2 deg | 0.20 deg | 1.66 deg | ff_cold |
+| model against the stage, worst code (model_codes) | <= 0.2 dB | 0.028 dB | 0.109 dB | ff_hot |
+| model against the stage, 0-to-15 settling (model_step) | <= 10 ns | 2.8 ns | 11.5 ns | ss_hot (missed there only) |
+| H2 at rfout (h2) | <= -30 dBc | -18.8 dBc | -16.8 dBc | ss_hot (missed at every corner) |
+| H3 at rfout (h3) | <= -30 dBc | -20.9 dBc | -19.9 dBc | ss_cold (missed at every corner) |
 
 The leaves' own rows, from their configurations on the extracted leaf at tt, ss_cold and ff_hot:
 the DAC's smallest step is 1.0 LSB at all three, M2's current per finger against M1's 0.972 at tt and
@@ -166,14 +174,19 @@ pulse at a fixed gate voltage 8.63 mA at tt and 5.18 mA at worst (ss_cold, again
 preamplifier's edge 57.7 ps at tt and 60.7 ps at worst (ff_hot), out_match's series capacitance
 626 fF at tt (565 to 688 fF) and the decap 19.6 pF at tt (17.6 to 21.5 pF).
 
-One item is open in signoff/pending with a figure: V_DB of M_O2, whose drain swings above vdd by
-design, peaks over the kit's 1.6 V at every corner and over the 2.0 V BVDSS minimum of the process
-specification at ff_cold and ff_hot. The specification allows sg13_lv devices only, so no device
-that takes the swing is at hand (the datasheet, "Device stress"). The list also holds E8, E9 and
-E11 of the design review, the next work. polar_pa's verdict is therefore SIGNOFF OPEN, and the
+Four goals are open in signoff/pending, each with its best figure. V_DB of M_O2, whose drain swings
+above vdd by design, peaks over the kit's 1.6 V at every corner and over the 2.0 V BVDSS minimum of
+the process specification at ff_cold and ff_hot. The specification allows sg13_lv devices only, so no
+device that takes the swing is at hand (the datasheet, "Device stress"). H2 and H3 miss -30 dBc at
+every corner, because the match is a high-pass L-match. `make harmonics` (doc/harmonics.md) retuned
+the coil, the series capacitor and a capacitive tap at rfout, and no case reaches -30 dBc on H2 at
+tt, ss_hot and ff_cold while pout keeps its margin (the design notes, "Harmonics at rfout and a
+capacitive tap"). The model's 0-to-15 step settles 11.5 ns sooner than the stage's at ss_hot, over
+the 10 ns goal, because the model has one small-signal pole while the stage's amplitude dips after
+its slew and creeps over a slower tail. polar_pa's verdict is therefore SIGNOFF OPEN, and the
 other configurations end SIGNOFF PASS. doc/inl_mn.md (`make inl_mn`) gives the worst INL and M N
 over the corners and the samples together. `make crossings` (doc/crossings.md) met every row at
-the ten crossings on commit a187451, and `make review` (doc/review_cases.md, on commit b099226)
+the ten crossings on commit 81866eb, and `make review` (doc/review_cases.md, on commit b099226)
 keeps the plan's listed cases, of which the 20 uA / 5 pF level shifter misses 55 deg by less than
 one degree, as the plan's review expected. The preamplifier's current, which was over the plan's
 1.5 mA budget at the fast corners, is at most 0.80 mA with no carrier and 1.05 mA with it (ff_hot),
@@ -206,17 +219,18 @@ The project needs `signoff`, the sign-off command installed on the machine (read
 `signoff run signoff/polar_pa.toml` runs every bench at the five corners and the mismatch run, the
 model, logic and flow benches, and compares the limits with the locked copy. Its last line gives the
 verdict, and only SIGNOFF PASS is signed off. In the CI run above the seven leaves' configurations
-ended SIGNOFF PASS, and polar_pa ended SIGNOFF OPEN, because its one failing item, the goal on V_DB
-of M_O2, stands in signoff/pending. polar_pa is therefore not signed off yet.
+ended SIGNOFF PASS, and polar_pa ended SIGNOFF OPEN, because its failing items, the goals on V_DB of
+M_O2, H2, H3 and the model's step, stand in signoff/pending. polar_pa is therefore not signed off yet.
 
-Four planted faults show that the checks bite. Each is a patch applied to a copy:
+Five planted faults show that the checks bite. Each is a patch applied to a copy:
 
 | fault | slip | caught by |
 |---|---|---|
 | tests/faults/dac_unit_via.patch | one via left out of a DAC unit | LVS of env_dac |
 | tests/faults/no_compensation.patch | the 3 pF at x dropped from lvl_shift, schematic and drawing | ls_phase_margin, 37.7 to 40.9 deg |
 | tests/faults/bit3_short.patch | bit 3 of the DAC built from seven units, schematic and drawing | model_steps, 0 LSB at every corner |
-| tests/faults/reset_bit3.patch | env_if's reset leaves d3 uncleared | logic_reset, 17 unknown outputs |
+| tests/faults/reset_bit3.patch | env_if's reset leaves d3 uncleared | logic_reset, 18 unknown outputs |
+| tests/faults/table_addr_swap.patch | the phase table's write address has bits 0 and 1 swapped | logic_bench, 561 failed checks |
 
 ## Setting up
 
@@ -245,20 +259,20 @@ Python 3 with NumPy and the klayout module, and make. The datasheet's plots need
 
 ## Run times
 
-`.ci/run` on a clean clone of commit 0a1dc95 with an empty HOME took 14.7 minutes on 8 cores and
-73 CPU minutes in all (4290 s user, 85 s system), under the 120 minutes at which CI stops even on a
-2-core machine. The walk runs at reltol 5e-4 instead of the 1e-4 of the other benches, which took a
-third off its time: at tt its levels moved by at most 0.7 mV (0.03 LSB) and its settling times not
-at all. Its five corners took 364 to 420 s of analysis each with the eight cores loaded. The earlier
-runs, on commits a7e4767 and dc6acb1 before the carrier path was drawn, took 22.4 and 23.0 minutes
-and 111 and 116 CPU minutes. A further clean-clone run on commit 80284eb, which changed only the
-documents, the datasheet's generator and its tests, gave the same values.csv, figure for figure, in
-15.9 minutes and 79 CPU minutes (4654 s user, 92 s system).
+`.ci/run` on a clean clone of commit 8192742 with an empty HOME took 15.8 minutes on 8 cores and
+88 CPU minutes in all (5169 s user, 100 s system), under the 120 minutes at which CI stops even on a
+2-core machine, where it would take about 45 minutes. The model_codes bench added about 13 CPU minutes
+over its five corners, the walk's phase source about 9% of the walk, and the grown env_if about 2 CPU
+minutes to its flow, its fault and the walk's compile. The walk runs at reltol 5e-4 instead of the 1e-4
+of the other benches, which took a third off its time: at tt its levels moved by at most 0.7 mV
+(0.03 LSB) and its settling times not at all. Its five corners took 354 to 411 s of analysis each
+with the eight cores loaded. The clean-clone runs before, on commits 0a1dc95 and 80284eb, took 14.7
+and 15.9 minutes and 73 and 79 CPU minutes.
 
 CPU time of each bench at tt with every listed cell extracted, measured with
-`signoff sim signoff/polar_pa.toml BENCH --corner tt` on one thread (the walk and the start-up on
-commit 8d9d984, pout_package from the CI run's log, the rest on earlier commits with four leaves
-extracted):
+`signoff sim signoff/polar_pa.toml BENCH --corner tt` on one thread (the walk and the flow on commit
+44665d5, the model benches, pout_package and the walk's loaded figure from the CI run's logs, the
+start-up on commit 8d9d984, the rest on earlier commits with four leaves extracted):
 
 | bench | what it runs | CPU time at tt |
 |---|---|---|
@@ -268,12 +282,13 @@ extracted):
 | envbw | AC sweep of 15 codes | 6 s |
 | loop | Tian probe of 16 codes and the preamplifier | 10 s |
 | startup | operating point and 8 us supply ramp, at codes 0 and 15 | 1.5 s of analysis |
-| walk | 21 samples at 10 MS/s through env_if, 2.13 us transient with the carrier on | 373 s of analysis |
-| model | 16 operating points, 15 AC sweeps, a code step, 21 PA-chain points and code 15 of 20 ns each, the model in Icarus | 32 s |
+| walk | 21 samples at 10 MS/s through env_if, 2.13 us transient with the carrier on | 406 s of analysis (380 s in the CI run) |
+| model | 16 operating points, 15 AC sweeps, a code step, 21 PA-chain points and code 15 of 20 ns each, the model and env_if in Icarus | 33 s |
+| model_codes | the same tables, 16 codes of 16 ns each and a 350 ns carrier-on step, the model in Icarus | 152 s |
 | logic | env_if's testbench and reset test in Icarus | under 1 s |
-| flow | env_if through the stock OpenROAD flow | 49 s |
+| flow | env_if through the stock OpenROAD flow | 169 s (119 s on the wall) |
 
-`make env_if` runs the flow once more before the benches (40 s). The walk is longer than the three
+`make env_if` runs the flow once more before the benches (about 2 minutes). The walk is longer than the three
 minutes a deck was planned to take. It needs about 170 time points per nanosecond to follow the
 carrier. Magic's unmerged extraction, one device a finger, would have made every bench about three
 times slower, which is why the fingers are merged (see the design notes).
