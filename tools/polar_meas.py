@@ -291,17 +291,8 @@ def conduction_deg(t, current, freq, cycles, share=0.05):
 
 def envelope(t, v, freq):
     """Fundamental amplitude of every whole carrier period from t[0], with each period's end."""
-    t, v = _waveform(t, v)
-    freq = _positive("freq", freq)
-
-    count = int(math.floor((t[-1] - t[0]) * freq + 1e-6))
-    if count < 1:
-        raise MeasureError("record is shorter than one carrier period")
-
-    starts = t[0] + np.arange(count) / freq
-    points = _points_per_period(t, freq, t[0], t[0] + count / freq)
-    amplitude = np.abs(_phasors(t, v, freq, starts, 1, points))
-    return starts + 1.0 / freq, amplitude
+    t_end, phasor = cycle_phasors(t, v, freq)
+    return t_end, np.abs(phasor)
 
 
 # Static figures
