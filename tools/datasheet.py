@@ -432,9 +432,7 @@ def efficiency_pct(t, v, current, vdd, load=LOAD, freq=FREQ, cycles=CYCLES):
 def relative_phase(phases, reference=REFERENCE_CODE):
     """Phase of each code less the reference code's, wrapped into (-180, 180] deg."""
     phases = np.asarray(phases, dtype=float)
-    relative = np.mod(phases - phases[reference] + 180.0, 360.0) - 180.0
-    relative[relative == -180.0] = 180.0
-    return relative
+    return polar_meas.wrapped_deg(phases - phases[reference])
 
 
 def code_sweep(folder, vdd):

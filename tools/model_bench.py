@@ -561,12 +561,7 @@ def code_errors_db(model, stage):
 
 def phase_difference(first, second):
     """first - second in degrees, wrapped into (-180, 180]."""
-    difference = math.fmod(first - second, 360.0)
-    if difference <= -180.0:
-        difference += 360.0
-    elif difference > 180.0:
-        difference -= 360.0
-    return difference
+    return float(polar_meas.wrapped_deg(first - second))
 
 
 # The model in Icarus

@@ -459,7 +459,7 @@ def cycle_phasors(t, v, freq):
     return starts + 1.0 / freq, _phasors(t, v, freq, starts, 1, points)
 
 
-def _wrapped_deg(angle):
+def wrapped_deg(angle):
     """Angles folded into (-180, 180] deg."""
     return 180.0 - np.mod(180.0 - np.asarray(angle, dtype=float), 360.0)
 
@@ -496,7 +496,7 @@ def phase_error(t_end, phase_deg, t_from, t_stop, reference_deg):
             raise MeasureError(f"no carrier cycle ends by {t_stop:.4g} s")
         inside = np.zeros(t_end.size, dtype=bool)
         inside[before[-1]] = True
-    return float(np.max(np.abs(_wrapped_deg(phase_deg[inside] - reference_deg))))
+    return float(np.max(np.abs(wrapped_deg(phase_deg[inside] - reference_deg))))
 
 
 def startup_settling(t, signal, target, start, tolerance):
