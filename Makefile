@@ -6,13 +6,13 @@ PYTHON ?= python3
 comma := ,
 SHELL := /bin/bash
 
-.PHONY: sim test unit gds extract signoff pending crossings inl_mn review picture port clean
+.PHONY: sim test unit gds wide_space extract signoff pending crossings inl_mn review picture port clean
 
 # Every bench of the stage at the typical corner, then the table
 sim: extract env_if
 	@for bench in $(BENCHES); do signoff sim signoff/polar_pa.toml $$bench --corner tt || exit 1; done
 
-test: unit extract env_if signoff
+test: unit wide_space extract env_if signoff
 
 # unittest exits 0 when it finds no tests, so the count is checked too
 unit:
@@ -23,6 +23,11 @@ unit:
 # The drawn leaves, from the kit's PCells
 gds:
 	$(PYTHON) layout/core.py $(LEAVES) --out build/gds
+
+# The wide-line spacing rules (M1.e, M1.f, Mn.e, Mn.f) on every leaf, which the kit's deck does not
+# test where both lines are wide; any violation fails
+wide_space: gds
+	$(PYTHON) tools/wide_space.py $(LEAVES:%=build/gds/%.gds)
 
 # Magic's extraction of each leaf, with its fingers merged back into multi-finger devices. The
 # carrier leaves are extracted with wiring resistance, which the merge reduces to resistors between

@@ -833,6 +833,8 @@ def draw_pa_cascode(leaf):
     STRAP = 1.5
     STRAPS = 9              # alternately d on Metal4 and s2 on Metal3, d at both ends
     RING = 1.0
+    WIDE_GAP = 0.24         # space beside the 3 um buses and the 1 um ring: M1.e 0.22, M2.e and M3.e 0.24
+    G1_STRAP = 0.41         # M_O1's gate strap on Metal1, under the poly bar's contacts
     CAP_GAP = 2.0           # MIM to MIM of another net, clears TopMetal1 space (1.64 um)
     PLATE_MARGIN = 0.6      # Metal5 around the MIM in the cmim PCell
     PLATE_REACH = 1.0       # TopMetal1 into a plate, which the PCell draws up to 0.45 um inside the MIM
@@ -842,9 +844,11 @@ def draw_pa_cascode(leaf):
     counts = [MO2_NG // MO2_ROWS + (row < MO2_NG % MO2_ROWS) for row in range(MO2_ROWS)]
     length = max(MO1_NG, max(counts)) * 0.51 + 0.3
 
-    # heights, bottom to top: vss bus, M_O1, s2 bus, then M_O2 rows between d and s2 buses
+    # heights, bottom to top: vss bus, M_O1, s2 bus, then M_O2 rows between d and s2 buses. The g1
+    # strap and feed keep WIDE_GAP from the vss bus, and the strap keeps M1.b's 0.18 um from the
+    # strips of M_O1 above it.
     vss_bus = (0.0, POWER_BUS)
-    mo1_y = vss_bus[1] + 0.8
+    mo1_y = vss_bus[1] + WIDE_GAP + G1_STRAP + 0.18
     g1_y = mo1_y - GATE_OFFSET
     s2_buses = [(mo1_y + mo1_finger + SOURCE_GAP, mo1_y + mo1_finger + SOURCE_GAP + S2_BUS)]
     d_buses = []
@@ -904,8 +908,11 @@ def draw_pa_cascode(leaf):
         else:
             leaf.rect("Metal3", x1, middle(s2_buses[0]), x2, middle(s2_buses[-1]))
 
+    # M_O1's gate feed runs up inside the ring's left side
+    feed = (-1.2, -0.2)
+
     # vss bus: substrate tie, Metal1 to Metal3
-    ring_left = -1.4 - RING
+    ring_left = feed[0] - WIDE_GAP - RING
     ring_right = length + 1.6 + RING
     ring_top = top_bus[1] + 0.4 + RING
     tie = leaf.pcell("ptap1", w=f"{ring_right - ring_left:g}u", l=f"{POWER_BUS - 0.6:g}u")
@@ -946,8 +953,7 @@ def draw_pa_cascode(leaf):
 
     # M_O1 gate: a Metal1 strap over the whole poly bar, as wide as the vss bus and the strips allow.
     # A Metal3 strap joined between the source wires cut the feed to 3.7 ohm but added 27 fF on g1.
-    g1_low, g1_high = vss_bus[1] + 0.21, mo1_y - 0.18
-    feed = (-1.2, -0.2)
+    g1_low, g1_high = vss_bus[1] + WIDE_GAP, mo1_y - 0.18
     leaf.rect("Metal1", feed[0], g1_low, 0.15 + MO1_NG * 0.51 + 0.3, g1_high)
 
     # feed left of M_O1 on three metals, then on Metal2 and Metal3 past the bias resistor's lower end

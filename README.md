@@ -52,6 +52,14 @@ rail, and its output, vss and vdd are labelled together where they meet pa_casco
 MIM capacitor on full-height via towers, and decap four MIM squares of 57 um beside the carrier path.
 Each leaf has its own configuration, signoff/LEAF.toml, with DRC, LVS and one row of its own.
 
+The kit's KLayout deck, which `signoff` runs for DRC, tests the wide-line spacing rules (M1.e, M1.f,
+and Mn.e, Mn.f on Metal2 to Metal5) as a separation between a metal and its own wide part, and that
+reports nothing where both lines are wide: two wide Metal1 lines 0.21 um apart pass it. `make
+wide_space` (tools/wide_space.py, part of `make test`) checks these rules on every leaf's GDS with the
+kit's rule values, on the merged metal, and fails on any violation. In pa_cascode, M_O1's gate strap
+and its feed keep 0.24 um from the 3 um vss bus on Metal1 to Metal3 and from the 1 um ring on
+Metal1, where M1.e asks 0.22 um and M2.e and M3.e 0.24 um.
+
 The coil is not drawn. The specification takes it as a lumped element with a Q of 10, so it is a
 model (ip/coil.spice, 6.1 nH with 9.35 ohm) that every stage bench hangs from vdd to the drain pin
 lx, and it is no listed cell. The kit's bondpad model is empty, so every stage bench loads rfout
@@ -238,10 +246,11 @@ The machine needs ngspice with its XSPICE code models and d_cosim, Icarus Verilo
 OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, the IHP SG13G2 kit under $PDK_ROOT, `signoff`,
 Python 3 with NumPy and the klayout module, and make. The datasheet's plots need matplotlib.
 
-    make test       # what CI runs: the Python tests, the layout and its extraction, env_if, the
-                    # open list, then signoff run on each configuration
+    make test       # what CI runs: the Python tests, the layout, its wide-line spacing and its
+                    # extraction, env_if, the open list, then signoff run on each configuration
     make sim        # every bench of the stage at tt, one after the other
     make gds        # the seven leaves' GDS
+    make wide_space # M1.e, M1.f, Mn.e and Mn.f on the seven leaves' GDS
     make extract    # their extraction, merged, in build/merged
     make flow       # env_if through the stock OpenROAD flow, into build/flow
     make env_if     # the flow, then env_if's routed netlist compiled for d_cosim
