@@ -333,7 +333,7 @@ the phase predistortion of the low codes.
      - doc/model.md quotes an earlier run and names none, and says that the carrier moves vb by at
        most 5 mV where it moves 21.5 mV at ff_hot.
      - doc
-     - doc/model.md gives its figures from the clean-clone CI run of 8192742. As F3 found, the
+     - doc/model.md gives its figures from the clean-clone CI run of 163efd9. As F3 found, the
        21.5 mV is vb's transient in the first 20 ns under the carrier; the model_codes bench prints
        vb 250 ns after the step within -0.04 to +0.32 mV of its operating point, so the chain keeps
        the operating point and doc/model.md states the shift.
@@ -353,7 +353,7 @@ the phase predistortion of the low codes.
        capacitor and a capacitive tap at rfout; no case reaches -30 dBc on H2 while pout keeps its
        margin, so the match is kept and the datasheet gives the harmonics (design notes,
        "Harmonics at rfout and a capacitive tap").
-     - CI: stretch rows ``h2`` and ``h3`` with goals of -30 dBc, missed at every corner (H2 -16.8
+     - CI: stretch rows ``h2`` and ``h3`` with goals of -30 dBc, missed at every corner (H2 -16.9
        to -20.0 dBc, H3 -19.9 to -23.0 dBc) and listed in signoff/pending; doc/harmonics.md.
 
 Findings of the review of the drawn carrier path

@@ -75,7 +75,7 @@ drawn from the built GDS by `make picture` (tools/layout_png.py).
 | env_dac | 4310 um2 | smallest step between adjacent codes, 1.0 LSB at tt, ss_cold and ff_hot |
 | fb_pair | 129 um2 | M2's current against one finger of M1, 0.946 to 0.998 |
 | lvl_shift | 4234 um2 | M4's current with 0.15 V of headroom, 71.3 to 75.5 uA |
-| pa_cascode | 6250 um2 | pulse at code 15's gate voltage, 8.63 mA at tt, 5.18 to 12.0 mA (at least 5 mA) |
+| pa_cascode | 6252 um2 | pulse at code 15's gate voltage, 8.64 mA at tt, 5.19 to 12.0 mA (at least 5 mA) |
 | preamp | 2789 um2 | edge time into Cc and an M_O1-sized load, 54.4 to 60.7 ps (at most 70 ps) |
 | out_match | 618 um2 | series capacitance at 2.44 GHz, 565 to 688 fF (527 to 715 fF) |
 | decap | 13711 um2 | capacitance from vdd to vss at 2.44 GHz, 17.6 to 21.5 pF (16.6 to 22.5 pF) |
@@ -112,7 +112,7 @@ resistance (the CI run of commit 0a1dc95, the same layout).
 
 ## Results
 
-Every figure below is from `.ci/run` on a clean clone of commit 8192742 with an empty HOME, that is
+Every figure below is from `.ci/run` on a clean clone of commit 163efd9 with an empty HOME, that is
 `make test` and its `signoff run signoff/polar_pa.toml`, on all five corners of the specification.
 The view "extracted" means every listed cell as extracted and merged, the carrier leaves with their
 wiring resistance, the coil as its model and the pad as its 100 fF estimate. "model" is the
@@ -124,8 +124,8 @@ plots and the model's tables per corner, is in the datasheet.
 
 | row | limit | tt | worst | at | view |
 |---|---|---|---|---|---|
-| pout | >= -2 dBm | 0.67 dBm | -1.18 dBm | ss_hot | extracted |
-| efficiency | >= 10% | 24.1% | 20.4% | ss_hot | extracted |
+| pout | >= -2 dBm | 0.68 dBm | -1.17 dBm | ss_hot | extracted |
+| efficiency | >= 10% | 24.2% | 20.5% | ss_hot | extracted |
 | inl | <= 0.75 LSB | 0.23 LSB (no mismatch) | 0.39 LSB | tt, mismatch sample 7 | extracted |
 | inl_corners | <= 0.75 LSB | 0.23 LSB | 0.37 LSB | ss_hot | extracted |
 | envelope_bw | >= 3 MHz | 10.6 MHz | 8.7 MHz | ff_hot | extracted |
@@ -133,11 +133,11 @@ plots and the model's tables per corner, is in the datasheet.
 | supply_power | < 10 mW, tt only | 4.84 mW | | tt | extracted |
 | model_match | <= 0.5 dB | 0.019 dB | 0.084 dB | ff_hot | model |
 | ampm (stretch) | <= 10 deg | 5.3 deg | 5.9 deg | ff_cold | extracted, without predistortion |
-| model_evm (stretch) | < 5% | 2.29% | 2.55% | ff_hot | model, default phase words |
+| model_evm (stretch) | < 5% | 2.28% | 2.55% | ff_hot | model, default phase words |
 | function_tt | >= 15 steps, tt only | 15 | | tt | extracted, through env_if |
 | function | >= 15 steps | 15 | 15 | all | extracted, through env_if |
-| preamp_phase_margin | >= 45 deg | 89.3 deg | 87.3 deg | ss_cold | extracted |
-| startup | <= 5 us | 0.122 us | 0.128 us | ss_cold | extracted |
+| preamp_phase_margin | >= 45 deg | 89.4 deg | 87.4 deg | ss_cold | extracted |
+| startup | <= 5 us | 0.122 us | 0.127 us | ss_hot | extracted |
 | logic_bench | 0 failures | 0 | | once | RTL |
 | logic_reset | 0 unknown outputs | 0 | | once | RTL |
 | setup_slack | >= 0 ns | 65.6 ns | | slow and fast, 5% derate | flow |
@@ -145,8 +145,8 @@ plots and the model's tables per corner, is in the datasheet.
 | route_violations | 0 | 0 | | once | flow |
 | stress (project) | <= 1.6 V | 1.20 V | 1.46 V | ff_cold | extracted |
 | stress_package (project) | <= 1.6 V | 1.21 V | 1.36 V | ff_cold | extracted, package rails |
-| ampm_pd (project) | <= 3 deg | 0.20 deg | 1.66 deg | ff_cold | extracted, default phase words |
-| pout_package (project) | >= -2 dBm | 0.49 dBm | -1.36 dBm | ss_hot | extracted, package rails |
+| ampm_pd (project) | <= 3 deg | 0.19 deg | 1.65 deg | ff_cold | extracted, default phase words |
+| pout_package (project) | >= -2 dBm | 0.49 dBm | -1.35 dBm | ss_hot | extracted, package rails |
 | startup_op (project) | <= 0.5 LSB | under 0.0001 LSB | under 0.0001 LSB | all | extracted, codes 0 and 15 |
 | walk_settle (project) | <= 80 ns | 57.7 ns | 66.7 ns | ff_hot | extracted, through env_if |
 | walk_mid (project) | >= 2 steps | 2 | 2 | all | extracted, through env_if |
@@ -154,7 +154,7 @@ plots and the model's tables per corner, is in the datasheet.
 | model_step (project) | <= 20 ns | 2.8 ns | 11.5 ns | ss_hot | model against extracted, 0-to-15 step |
 | model_steps (project) | >= 0.5 LSB | 0.97 LSB | 0.91 LSB | ss_hot | model |
 
-The ss_hot margin of pout is 0.82 dB, and of pout_package 0.64 dB. The package rails are 1 nH and
+The ss_hot margin of pout is 0.83 dB, and of pout_package 0.65 dB. The package rails are 1 nH and
 0.1 ohm in vdd and in vss. The project prints more figures as stretch rows and bounds each by a
 goal, so that the review's fixes stay in place:
 
@@ -167,18 +167,18 @@ goal, so that the review's fixes stay in place:
 | lowest M4 saturation margin | >= 0 mV | 235 mV | 50.1 mV | ss_hot |
 | lowest DAC-unit saturation margin | >= 0 mV | 255 mV | 75.8 mV | ss_hot |
 | conduction angle of M_O2 | <= 180 deg | 159 deg | 163 deg | ss_cold |
-| die rail ripple on package rails | <= 100 mV | 41.2 mV | 57.3 mV | ff_cold |
+| die rail ripple on package rails | <= 100 mV | 41.3 mV | 57.4 mV | ff_cold |
 | V_DB of M_O2 | <= 1.6 V | 1.94 V | 2.29 V | ff_cold (missed at every corner) |
-| residual AM-PM with the default phase words (ampm_pd) | <= 2 deg | 0.20 deg | 1.66 deg | ff_cold |
+| residual AM-PM with the default phase words (ampm_pd) | <= 2 deg | 0.19 deg | 1.65 deg | ff_cold |
 | model against the stage, worst code (model_codes) | <= 0.2 dB | 0.028 dB | 0.109 dB | ff_hot |
 | model against the stage, 0-to-15 settling (model_step) | <= 10 ns | 2.8 ns | 11.5 ns | ss_hot (missed there only) |
-| H2 at rfout (h2) | <= -30 dBc | -18.8 dBc | -16.8 dBc | ss_hot (missed at every corner) |
+| H2 at rfout (h2) | <= -30 dBc | -18.9 dBc | -16.9 dBc | ss_hot (missed at every corner) |
 | H3 at rfout (h3) | <= -30 dBc | -20.9 dBc | -19.9 dBc | ss_cold (missed at every corner) |
 
 The leaves' own rows, from their configurations on the extracted leaf at tt, ss_cold and ff_hot:
 the DAC's smallest step is 1.0 LSB at all three, M2's current per finger against M1's 0.972 at tt and
 0.946 at worst (ss_cold), M4's current 73.8 uA at tt and 71.3 uA at worst (ss_cold), the cascode's
-pulse at a fixed gate voltage 8.63 mA at tt and 5.18 mA at worst (ss_cold, against 5 mA), the
+pulse at a fixed gate voltage 8.64 mA at tt and 5.19 mA at worst (ss_cold, against 5 mA), the
 preamplifier's edge 57.7 ps at tt and 60.7 ps at worst (ff_hot), out_match's series capacitance
 626 fF at tt (565 to 688 fF) and the decap 19.6 pF at tt (17.6 to 21.5 pF).
 
@@ -268,20 +268,26 @@ Python 3 with NumPy and the klayout module, and make. The datasheet's plots need
 
 ## Run times
 
-`.ci/run` on a clean clone of commit 8192742 with an empty HOME took 15.8 minutes on 8 cores and
-88 CPU minutes in all (5169 s user, 100 s system), under the 120 minutes at which CI stops even on a
-2-core machine, where it would take about 45 minutes. The model_codes bench added about 13 CPU minutes
-over its five corners, the walk's phase source about 9% of the walk, and the grown env_if about 2 CPU
-minutes to its flow, its fault and the walk's compile. The walk runs at reltol 5e-4 instead of the 1e-4
-of the other benches, which took a third off its time: at tt its levels moved by at most 0.7 mV
-(0.03 LSB) and its settling times not at all. Its five corners took 354 to 411 s of analysis each
-with the eight cores loaded. The clean-clone runs before, on commits 0a1dc95 and 80284eb, took 14.7
-and 15.9 minutes and 73 and 79 CPU minutes.
+`.ci/run` on a clean clone of commit 163efd9 with an empty HOME took 20.2 minutes on 8 cores and
+112 CPU minutes in all (6582 s user, 126 s system), under the 120 minutes at which CI stops even on a
+2-core machine, where it would take about 56 minutes. The same run on commit 8192742 took 15.8
+minutes and 88 CPU minutes in an earlier session, and the machine runs the same decks slower now:
+the walk at tt on one thread took 451 s of CPU on commit f1a22d0 and 444 s on 163efd9 in this
+session, against the 406 s of analysis recorded below, and its corners in the CI run on 163efd9
+took 443 to 514 s of analysis each, against 354 to 411 s in the run on 8192742. The wide-line check
+and its tests add about 2 s. In the run on 8192742 the model_codes bench had added about 13 CPU
+minutes over its five corners (16 minutes in the run on 163efd9), the walk's phase source about 9%
+of the walk, and the grown env_if about 2 CPU minutes to its flow, its fault and the walk's compile.
+The walk runs at reltol 5e-4 instead of the 1e-4 of the other benches, which took a third off its
+time: at tt its levels moved by at most 0.7 mV (0.03 LSB) and its settling times not at all. The
+clean-clone runs before, on commits 0a1dc95 and 80284eb, took 14.7 and 15.9 minutes and 73 and 79
+CPU minutes.
 
 CPU time of each bench at tt with every listed cell extracted, measured with
 `signoff sim signoff/polar_pa.toml BENCH --corner tt` on one thread (the walk and the flow on commit
-44665d5, the model benches, pout_package and the walk's loaded figure from the CI run's logs, the
-start-up on commit 8d9d984, the rest on earlier commits with four leaves extracted):
+44665d5, the model benches, pout_package and the walk's loaded figure from the logs of the CI run
+on 8192742, the start-up on commit 8d9d984, the rest on earlier commits with four leaves extracted,
+all in earlier sessions):
 
 | bench | what it runs | CPU time at tt |
 |---|---|---|
@@ -291,7 +297,7 @@ start-up on commit 8d9d984, the rest on earlier commits with four leaves extract
 | envbw | AC sweep of 15 codes | 6 s |
 | loop | Tian probe of 16 codes and the preamplifier | 10 s |
 | startup | operating point and 8 us supply ramp, at codes 0 and 15 | 1.5 s of analysis |
-| walk | 21 samples at 10 MS/s through env_if, 2.13 us transient with the carrier on | 406 s of analysis (380 s in the CI run) |
+| walk | 21 samples at 10 MS/s through env_if, 2.13 us transient with the carrier on | 406 s of analysis (380 s in the CI run on 8192742) |
 | model | 16 operating points, 15 AC sweeps, a code step, 21 PA-chain points and code 15 of 20 ns each, the model and env_if in Icarus | 33 s |
 | model_codes | the same tables, 16 codes of 16 ns each and a 350 ns carrier-on step, the model in Icarus | 152 s |
 | logic | env_if's testbench and reset test in Icarus | under 1 s |

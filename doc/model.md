@@ -84,8 +84,8 @@ whole-stage run.
 The chain is biased at vb from env_bias's operating point at code 15 with the carrier off. Settled
 under the carrier, vb stays within a fraction of a millivolt of it. At the end of the step record,
 250 ns after the step, vb is -0.04 to +0.32 mV from its operating point over the five corners, and
-still falls by 0.24 to 0.79 mV over the last 100 ns (vb_shift_mv and vb_drift_mv of model_codes in
-the CI run of commit 8192742, see Results). In the first 20 ns after the carrier starts it runs far higher, 21.6 mV at ff_hot
+still falls by 0.24 to 0.81 mV over the last 100 ns (vb_shift_mv and vb_drift_mv of model_codes in
+the CI run of commit 163efd9, see Results). In the first 20 ns after the carrier starts it runs far higher, 21.6 mV at ff_hot
 (vb_stage_avg of the model bench against vb_v), and relaxes over about 50 ns. That transient is what
 the 20 ns records of the pout, codes and model benches see, not a settled shift, so the chain keeps
 the operating point.
@@ -165,30 +165,30 @@ the same step at tt, run at both tolerances, the settling time did not move and 
 
 ## Results
 
-From the clean-clone CI run of commit 8192742 (`.ci/run`, that is `signoff run signoff/polar_pa.toml`
+From the clean-clone CI run of commit 163efd9 (`.ci/run`, that is `signoff run signoff/polar_pa.toml`
 among the others), on the extracted leaves, at the five corners. CPU time is the bench's own count,
 ngspice and Icarus included, with the eight cores loaded by the rest of the run.
 
 | corner | amp_model_mv | amp_stage_mv | amp_err_db | evm_pct | evm_nopd_pct | evm_points_pct | min_step_lsb | pole_ns | slew_v_per_us | CPU time |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 340.7 | 341.4 | 0.019 | 2.29 | 2.37 | 3.09 | 0.970 | 15.0 | 24.2 | 33.2 s |
-| ss_cold | 307.0 | 304.8 | 0.062 | 2.05 | 2.13 | 2.91 | 0.976 | 11.6 | 21.4 | 32.3 s |
-| ss_hot | 276.0 | 275.8 | 0.006 | 2.43 | 2.49 | 3.19 | 0.909 | 13.7 | 21.4 | 29.1 s |
-| ff_cold | 393.9 | 394.8 | 0.020 | 2.22 | 2.31 | 3.04 | 0.965 | 14.7 | 27.8 | 34.2 s |
-| ff_hot | 361.4 | 364.9 | 0.084 | 2.55 | 2.64 | 3.30 | 0.919 | 18.3 | 27.2 | 32.2 s |
+| tt | 340.9 | 341.7 | 0.019 | 2.28 | 2.37 | 3.09 | 0.971 | 15.0 | 24.2 | 39.1 s |
+| ss_cold | 307.3 | 305.1 | 0.062 | 2.05 | 2.13 | 2.91 | 0.977 | 11.6 | 21.4 | 38.5 s |
+| ss_hot | 276.3 | 276.1 | 0.005 | 2.43 | 2.49 | 3.19 | 0.910 | 13.7 | 21.4 | 34.8 s |
+| ff_cold | 394.1 | 394.9 | 0.019 | 2.21 | 2.31 | 3.04 | 0.964 | 14.7 | 27.8 | 40.0 s |
+| ff_hot | 361.6 | 365.1 | 0.084 | 2.55 | 2.64 | 3.30 | 0.919 | 18.3 | 27.2 | 39.2 s |
 
 | corner | code_err_max_db | at code | phase_err_max_deg | step_settle_ns | model_settle_ns | step_settle_diff_ns | vb_shift_mv | vb_drift_mv | CPU time |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.028 | 15 | 0.19 | 56.0 | 53.3 | 2.8 | 0.11 | -0.47 | 152 s |
-| ss_cold | 0.077 | 15 | 0.30 | 48.7 | 41.3 | 7.4 | 0.10 | -0.24 | 148 s |
-| ss_hot | 0.015 | 0 | 0.16 | 59.7 | 48.3 | 11.5 | 0.32 | -0.63 | 134 s |
-| ff_cold | 0.034 | 14 | 0.24 | 51.5 | 51.3 | 0.29 | -0.04 | -0.28 | 170 s |
-| ff_hot | 0.109 | 15 | 0.05 | 64.2 | 64.3 | 0.01 | 0.12 | -0.79 | 159 s |
+| tt | 0.028 | 15 | 0.20 | 56.0 | 53.2 | 2.8 | 0.14 | -0.46 | 198 s |
+| ss_cold | 0.077 | 15 | 0.32 | 48.7 | 41.2 | 7.4 | 0.10 | -0.24 | 194 s |
+| ss_hot | 0.007 | 10 | 0.18 | 59.7 | 48.2 | 11.5 | 0.32 | -0.63 | 166 s |
+| ff_cold | 0.036 | 14 | 0.24 | 51.5 | 51.2 | 0.29 | -0.04 | -0.27 | 214 s |
+| ff_hot | 0.109 | 14 | 0.06 | 64.2 | 64.2 | 0.01 | 0.10 | -0.81 | 192 s |
 
 Every row holds at the five corners: model_match and model_codes within 0.5 dB (model_codes also
 within its goal of 0.2 dB) and model_step within its 20 ns. The goal of 10 ns on model_step is missed
-at ss_hot by 1.5 ns, and stands in signoff/pending. There the stage's amplitude reaches 252 mV 20 ns
-after the step, dips by 1.5 LSB, is back at 252 mV after 40 ns and creeps the last 1.4 LSB to its
+at ss_hot by 1.5 ns, and stands in signoff/pending. There the stage's amplitude reaches 253 mV 20 ns
+after the step, dips by 1.6 LSB, is back at 251 mV after 40 ns and creeps the last 1.5 LSB to its
 final 275 mV over the next 20 ns, while the model, slew-limited and then on the slowest code's
 small-signal pole of 13.7 ns, settles in 48 ns.
 
@@ -197,7 +197,7 @@ EVM improves only by 0.06 to 0.10 points, because the phase error sits at the lo
 amplitude is small.
 
 At ff_hot the model sits 0.08 dB under the 20 ns code-15 record, but that record is not settled. The
-step record's code 15, 250 ns after the step, reads 354.4 mV at reltol 5e-4, and at tt that tolerance
+step record's code 15, 250 ns after the step, reads 354.6 mV at reltol 5e-4, and at tt that tolerance
 read 0.5% low against 1e-4, so the settled stage at ff_hot is near 356 mV and the model about 0.12 dB
 above it.
 
