@@ -953,7 +953,8 @@ def draw_pa_cascode(leaf):
 
     # M_O1 gate: a Metal1 strap over the whole poly bar, as wide as the vss bus and the strips allow.
     # A Metal3 strap joined between the source wires cut the feed to 3.7 ohm but added 27 fF on g1.
-    g1_low, g1_high = vss_bus[1] + WIDE_GAP, mo1_y - 0.18
+    g1_low = vss_bus[1] + WIDE_GAP
+    g1_high = g1_low + G1_STRAP
     leaf.rect("Metal1", feed[0], g1_low, 0.15 + MO1_NG * 0.51 + 0.3, g1_high)
 
     # feed left of M_O1 on three metals, then on Metal2 and Metal3 past the bias resistor's lower end

@@ -51,24 +51,24 @@ def rule_values(path=None):
         fail(f"cannot read the kit's rule values from {path}: {error!r}")
 
 
-def border_length(edge, wide):
-    """Length in dbu of the part of edge that lies on the wide region's boundary."""
-    parts = db.Edges([edge]) & wide.sized(1)
+def border_length(edge, border):
+    """Length in dbu of the part of edge inside border, the wide region grown by one dbu."""
+    parts = db.Edges([edge]) & border
     return sum(part.length() for part in parts.each())
 
 
-def violations(region, space, width, run, dbu):
-    """Edge pairs on the merged region breaking one wide-line spacing rule."""
-    merged = region.merged()
+def violations(merged, space, width, run, dbu):
+    """Edge pairs on the merged metal breaking one wide-line spacing rule."""
     half = round(width / 2 / dbu)
     wide = merged.sized(-half).sized(half)
     if wide.is_empty():
         return []
+    border = wide.sized(1)
     limit = round(run / dbu)
     pairs = merged.space_check(round(space / dbu), False, db.Metrics.Euclidian, None, limit + 1, None)
     found = []
     for pair in pairs.each():
-        if max(border_length(pair.first, wide), border_length(pair.second, wide)) > limit:
+        if max(border_length(pair.first, border), border_length(pair.second, border)) > limit:
             found.append(pair)
     return found
 
@@ -91,11 +91,13 @@ def check(path, rules):
     if len(tops) != 1:
         fail(f"{path} has {len(tops)} top cells, not one")
     top = tops[0]
+    merged = {}
+    for metal, (layer, datatype) in METALS.items():
+        index = layout.find_layer(layer, datatype)
+        merged[metal] = db.Region() if index is None else db.Region(top.begin_shapes_rec(index)).merged()
     lines, count = [], 0
     for name, metal, space, width, run in rules:
-        index = layout.find_layer(*METALS[metal])
-        region = db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
-        found = violations(region, space, width, run, layout.dbu)
+        found = violations(merged[metal], space, width, run, layout.dbu)
         count += len(found)
         where = ", ".join("(%g, %g)" % tuple(round(v, 4) for v in centre(p, layout.dbu)) for p in found)
         lines.append(f"{top.name}/{name}: {len(found)}" + (f" at {where}" if found else ""))
